@@ -1,0 +1,33 @@
+.include gates.spice
+
+.subckt arbiter anode ref rst early vdd vss
+* MID-SUPPLY REFERENCE
+Xupper vdd mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ about 140 kohm, 6 uA through the pair
+Xlower mid vss vss sky130_fd_pr__res_high_po_0p35 l=150
+XMmid_cap vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ absorbs the kickback of each decision
+
+* COMPARATOR
+* ref clocks the tail and the precharge directly, since any buffer delay on ref shifts the decision
+XMtail tail ref vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns on early in the edge of ref, so the decision centres near its 50% point
+XMin_anode late_side anode tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold for overdrive at 1.62 V; 0.9 um2 for the mismatch budget
+XMin_mid early_side mid tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMlatch_late late_n early_n late_side vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlatch_early early_n late_n early_side vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_late late_n early_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_early early_n late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMreset_late late_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, so the release of the precharge sets when the outputs start to fall
+XMreset_early early_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* DECISION LATCH
+* both comparator outputs see the same inverter, so the load adds no offset
+Xlate_pulse late_n late vdd vss inv wn=0.42 wp=0.84
+Xearly_pulse early_n set vdd vss inv wn=0.42 wp=0.84
+XMclear_late held late vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMclear_rst held rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMclear_loop held held_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpull_late clear_upper late vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMpull_rst clear_lower rst clear_upper vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMpull_loop held held_n clear_lower vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+Xset_gate set held held_n vdd vss nor2
+Xout held_n early vdd vss inv wn=0.42 wp=0.84
+.ends arbiter

@@ -1,0 +1,45 @@
+.include gates.spice
+
+.subckt monostable in clear ibias out vdd vss timing=12
+* ramp capacitor and charge current from the time in ns at tt, fitted at 7.4 and 12 ns
+.param cap_w={0.6 + 0.435*(timing - 7.4)}
+.param charge_w={16*(1.69 - 0.0413*(timing - 7.4))}
+* BIAS
+XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode for the 10 uA from the bench
+XMmirror pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for headroom at 1.62 V
+XMcharge ramp pbias vdd vdd sky130_fd_pr__pfet_01v8 w={charge_w} l=2 ad={0.29*charge_w} as={0.29*charge_w} pd={2*(charge_w+0.29)} ps={2*(charge_w+0.29)}
+XMload trip_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* TIMING RAMP
+* Thin-oxide gate capacitance times a gate-source voltage at a copy of ibias sets the time, so neither the MIM
+* capacitor's corner nor vdd enters. The ramp capacitor has its n-well on the ramp and its gate on vdd, so it stays in
+* accumulation. Most of the charge goes into the trip nfet's channel once it inverts: a lower threshold inverts it
+* earlier and takes more charge, which offsets its earlier trip, so the time moves about 2% over the corners.
+XCramp ramp vdd ramp ramp sky130_fd_pr__pfet_01v8 w={cap_w} l=4 ad={0.29*cap_w} as={0.29*cap_w} pd={2*(cap_w+0.29)} ps={2*(cap_w+0.29)} $ sets the time
+XMdump ramp idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtrip trip_n ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large gate on purpose, see above
+Xtimeout trip_n timeout vdd vss inv wn=0.42 wp=0.84
+
+* RISING-EDGE SET
+Xd1 in d1 vdd vss inv wn=0.42 wp=0.84 l=0.3
+Xd2 d1 d2 vdd vss inv wn=0.42 wp=0.84 l=0.3
+Xd3 d2 d3 vdd vss inv wn=0.42 wp=0.84 l=0.3
+XMsa set_n in sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.14
+XMsb sa d3 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.13 pd=1.14 ps=1.14
+XMsc sb reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.14 ps=2.26
+XMpa set_n in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpb set_n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMpc set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* LATCH
+* The set is gated by reset_n, so clear and the timeout win over a rising input.
+Xreset timeout clear reset_n vdd vss nor2
+Xq set_n qb q vdd vss nand2
+Xqb reset_n q qb vdd vss nand2
+Xidle q idle vdd vss inv wn=0.84 wp=0.84
+
+* OUTPUT BUFFER
+Xb1 q qn vdd vss inv wn=0.84 wp=1.68
+Xb2 qn out vdd vss inv wn=2.52 wp=5.04
+.ends monostable

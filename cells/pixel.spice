@@ -1,0 +1,47 @@
+.include driver.spice
+.include sense.spice
+
+.subckt pixel anode_a anode_b pd pre_n rel off hit vdd vss
+* DRIVERS
+Xdriver_a anode_a pd pre_n rel vdd vss driver
+Xdriver_b anode_b pd pre_n rel vdd vss driver
+
+* SENSES
+Xsense_a anode_a s_a vdd vss sense
+Xsense_b anode_b s_b vdd vss sense
+
+* SENSE PRECHARGE
+* While pre_n is low a stronger pull-up lifts the sense trip, so s is high soon after the anode falls and off can
+* follow pre_n. Its pfet on the anode keeps it off while the anode is still high, so it does not fight the sense's
+* nfet before the anode falls, at an opening or a re-arm.
+XMboost_a boost_a anode_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpre_a s_a pre_n boost_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ on the s side, so once released it adds only a drain to s
+XMboost_b boost_b anode_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMpre_b s_b pre_n boost_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* TREE INPUT AOI21
+* off is the outer pfet, so both detection paths charge hit through the same precharged stack node
+XMpoff stack off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMpa hit s_a stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ with XMpoff, lifts the 25 um branch and the first NOR2 in about 100 ps
+XMpb hit s_b stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XMnoff hit off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* The series pair is split into two mirrored stacks. With a single stack, hit also charges the
+* inner node when only the lower input falls, so one SPAD would be reported later than the other.
+XMna_top hit s_a foot_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.72
+XMnb_bottom foot_a s_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.72 ps=1.42
+XMnb_top hit s_b foot_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.72
+XMna_bottom foot_b s_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.72 ps=1.42
+
+* WIRE LOADS
+* estimates at 0.15 fF/um: anode 10 um, s 12 um to the axis, control stubs 10 um to each driver
+Canode_a anode_a vss 1.5f
+Canode_b anode_b vss 1.5f
+Cs_a s_a vss 1.8f
+Cs_b s_b vss 1.8f
+Chit hit vss 0.75f
+Cpd pd vss 3f
+Cpre_n pre_n vss 3f
+Crel rel vss 3f
+Coff off vss 0.75f
+.ends pixel

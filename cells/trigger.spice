@@ -1,0 +1,17 @@
+.include gates.spice
+.subckt trigger trig window trig_early vdd vss
+* RISING-EDGE PULSE
+* set_n is low for three slow inverter delays after trig rises, whatever trig's width
+Xd1 trig d1 vdd vss inv wn=0.42 wp=0.84 l=0.3 $ long gates set the pulse width, about 90 ps at ff_hot
+Xd2 d1 d2 vdd vss inv wn=0.42 wp=0.84 l=0.3
+Xd3 d2 d3 vdd vss inv wn=0.42 wp=0.84 l=0.3
+Xset trig d3 set_n vdd vss nand2 wn=1.68 wp=1.26 $ first gate of the opening path, sized for speed
+
+* OPENING LATCH
+* cleared once the window is set, so the close never depends on trig's level
+Xq set_n qb trig_early vdd vss nand2 wn=2.52 wp=3.36 $ drives about 40 fF of delay line, sequencer and row wire
+Xqb reset_n trig_early qb vdd vss nand2 wn=0.42 wp=0.42
+Xw1 window w1 vdd vss inv wn=0.42 wp=0.84 l=0.3 $ clears only after the sequencer has taken over from the latch
+Xw2 w1 w2 vdd vss inv wn=0.42 wp=0.84 l=0.3
+Xw3 w2 reset_n vdd vss inv wn=0.42 wp=0.84 l=0.3
+.ends trigger

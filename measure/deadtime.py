@@ -1,0 +1,128 @@
+"""Dead time of the 16 gating drivers, and the overlap of precharge and release, from the deadtime bench."""
+
+import numpy as np
+
+from measure import waveform
+from measure.waveform import WaveformError
+
+FILE = "deadtime.txt"
+OFF_LEVEL = 0.3
+DRIVERS = [f"v(xpixel{pixel}.xdriver_{side}.pug)" for pixel in range(8) for side in "ab"]
+ANODES = [f"v(anode_{side}{pixel})" for pixel in range(8) for side in "ab"]
+SENSES = [f"v(xpixel{pixel}.s_{side})" for pixel in range(8) for side in "ab"]
+TRANSITIONS = ["open", "holdoff_close", "rearm", "close"]
+
+
+def last_crossing_before(time, value, level, edge, moment):
+    found = [t for t in waveform.crossings(time, value, level, edge) if t <= moment]
+    return found[-1] if found else None
+
+
+def both_off(time, pd, pug, vdd, moment, rising):
+    """Both-off interval of one driver around one edge of pd through the off level at moment.
+
+    Negative when the pull-up is still on as the pull-down turns on, or is already on as it turns off:
+    its magnitude is then the time both are on.
+    """
+    level = vdd - OFF_LEVEL
+    if rising:
+        start = last_crossing_before(time, pug, level, "rise", moment)
+        if np.interp(moment, time, pug) > level:
+            if start is None:
+                raise WaveformError(f"pug never rose past {level:.3g} V before {moment * 1e9:.3f} ns")
+            return moment - start
+        return -(waveform.first_crossing(time, pug, level, "rise", moment, "pug") - moment)
+    if np.interp(moment, time, pug) > level:
+        return waveform.first_crossing(time, pug, level, "fall", moment, "pug") - moment
+    start = last_crossing_before(time, pug, level, "fall", moment)
+    return -(moment - start) if start is not None else -(moment - time[0])
+
+
+def dead_times(waves, vdd):
+    """{transition: shortest both-off interval over the drivers} for every edge of pd, in time order."""
+    time = waveform.signal(waves, "time")
+    pd = waveform.signal(waves, "v(pd)")
+    pugs = [waveform.signal(waves, name) for name in DRIVERS]
+    edges = sorted([(t, True) for t in waveform.crossings(time, pd, OFF_LEVEL, "rise")]
+                   + [(t, False) for t in waveform.crossings(time, pd, OFF_LEVEL, "fall")])
+    if len(edges) < len(TRANSITIONS):
+        raise WaveformError(f"pd has {len(edges)} edges, fewer than the {len(TRANSITIONS)} of one period")
+    expected = [True, False, True, False]
+    if [rising for _, rising in edges[:4]] != expected:
+        raise WaveformError("pd does not rise, fall, rise and fall in its first period")
+    return [(moment, rising, min(both_off(time, pd, pug, vdd, moment, rising) for pug in pugs))
+            for moment, rising in edges]
+
+
+def longest_overlap(waves, vdd):
+    """Longest interval with the precharge pfets and the release nfets both on."""
+    time = waveform.signal(waves, "time")
+    pre_n = waveform.signal(waves, "v(pre_n)")
+    rel = waveform.signal(waves, "v(rel)")
+    both = (pre_n < vdd - OFF_LEVEL) & (rel > OFF_LEVEL)
+    longest, start = 0.0, None
+    for index in range(len(time)):
+        if both[index] and start is None:
+            start = time[index - 1] if index > 0 else time[0]
+        elif not both[index] and start is not None:
+            longest = max(longest, time[index] - start)
+            start = None
+    if start is not None:
+        longest = max(longest, time[-1] - start)
+    return longest
+
+
+def off_timing(waves, vdd, open_edge):
+    """From the opening at open_edge: the fall of off after the last anode at 50%, and off's lead over the senses.
+
+    Returns (off after anodes, least margin of off's fall after a sense output passes 90% of vdd).
+    """
+    time = waveform.signal(waves, "time")
+    off = waveform.signal(waves, "v(off)")
+    off_fall = waveform.first_crossing(time, off, vdd / 2, "fall", open_edge, "off")
+    anode = max(waveform.first_crossing(time, waveform.signal(waves, name), vdd / 2, "fall", open_edge, name)
+                for name in ANODES)
+    sense = max(waveform.first_crossing(time, waveform.signal(waves, name), 0.9 * vdd, "rise", open_edge, name)
+                for name in SENSES)
+    return off_fall - anode, off_fall - sense
+
+
+def rearm_latency(waves, vdd):
+    """From the end of the first hold-off to the last anode at 50% of vdd, the sequencer's share of photon to re-armed."""
+    time = waveform.signal(waves, "time")
+    holdoff = waveform.signal(waves, "v(holdoff)")
+    start = waveform.first_crossing(time, holdoff, vdd / 2, "rise", 0.0, "holdoff")
+    end = waveform.first_crossing(time, holdoff, vdd / 2, "fall", start, "holdoff")
+    armed = max(waveform.first_crossing(time, waveform.signal(waves, name), vdd / 2, "fall", end, name)
+                for name in ANODES)
+    return armed - end
+
+
+def handover_dips(waves, vdd):
+    """Falls of req through vdd/2 from its first rise until the first hold-off, when trig_early hands over to arm."""
+    time = waveform.signal(waves, "time")
+    req = waveform.signal(waves, "v(xsequencer.req)")
+    start = waveform.first_crossing(time, req, vdd / 2, "rise", 0.0, "req")
+    holdoff = waveform.first_crossing(time, waveform.signal(waves, "v(holdoff)"), vdd / 2, "rise", start, "holdoff")
+    return len([t for t in waveform.crossings(time, req, vdd / 2, "fall", start) if t < holdoff])
+
+
+def main():
+    vdd = waveform.supply()
+    waves = waveform.read(waveform.run_folder() / FILE)
+    edges = dead_times(waves, vdd)
+    overlap = longest_overlap(waves, vdd)
+    off_after_anode, off_after_sense = off_timing(waves, vdd, edges[0][0])
+
+    waveform.report("dead_ps", min(dead for _, _, dead in edges) * 1e12)
+    for name, (_, _, dead) in zip(TRANSITIONS, edges):
+        waveform.report(f"{name}_ps", dead * 1e12)
+    waveform.report("overlap_ps", overlap * 1e12)
+    waveform.report("off_after_anode_ps", off_after_anode * 1e12)
+    waveform.report("off_after_sense_ps", off_after_sense * 1e12)
+    waveform.report("rearm_latency_ps", rearm_latency(waves, vdd) * 1e12)
+    waveform.report("handover_dips", handover_dips(waves, vdd))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,93 @@
+"""Outputs of the whole circuit held against the photons that the bench placed."""
+
+import re
+from dataclasses import dataclass
+
+from .waveform import WaveformError, crossings, first_crossing, read, signal
+
+LATEST_NS = 1.0
+PHOTON = re.compile(r"^\s*photon\s+(\S+)\s+(\S+)\s+([01])\s*$", re.M)
+
+
+@dataclass
+class Photon:
+    time: float
+    spad: str
+    expected: bool
+    outcome: str = "missed"
+
+
+def schedule(log_text):
+    """Photons as the deck's control section echoes them: 'photon TIME SPAD EXPECTED'."""
+    found = []
+    for time, spad, expected in PHOTON.findall(log_text):
+        try:
+            found.append(Photon(float(time), spad, expected == "1", "missed" if expected == "1" else "ok"))
+        except ValueError:
+            raise WaveformError(f"photon time {time!r} is not a number") from None
+    if not found:
+        raise WaveformError("the log names no photon")
+    return sorted(found, key=lambda photon: photon.time)
+
+
+def judge(photons, edges):
+    """Give each photon its outcome; return the output edges that no photon explains."""
+    unexplained, answered = [], set()
+    for edge in edges:
+        before = [photon for photon in photons if photon.time <= edge]
+        if not before or id(before[-1]) in answered:
+            unexplained.append(edge)
+            continue
+        photon = before[-1]
+        answered.add(id(photon))
+        if edge - photon.time > LATEST_NS * 1e-9:
+            photon.outcome = "late"
+        else:
+            photon.outcome = "ok" if photon.expected else "spurious"
+    return unexplained
+
+
+def errors(photons, unexplained):
+    return sum(photon.outcome != "ok" for photon in photons) + len(unexplained)
+
+
+def pulses(time, value, vdd, start=0.0):
+    """(rise, fall) of every complete high pulse after start."""
+    rises = crossings(time, value, 0.5 * vdd, "rise", start)
+    falls = crossings(time, value, 0.5 * vdd, "fall", start)
+    found = []
+    for rise in rises:
+        later = [fall for fall in falls if fall > rise]
+        if later:
+            found.append((rise, later[0]))
+    return found
+
+
+def timing(waves, vdd, photons, prefix=""):
+    """Window and hold-off lengths, photon to re-armed, and anode_a0 armed to off released, in each period."""
+    time = signal(waves, "time")
+    start = first_crossing(time, signal(waves, "trig"), 0.5 * vdd, "rise", 0.0, "trig")
+    off = signal(waves, prefix + "off")
+    windows = pulses(time, signal(waves, prefix + "window"), vdd, start)
+    holdoffs = pulses(time, signal(waves, prefix + "holdoff"), vdd, start)
+    found = {"window_ns": [(fall - rise) * 1e9 for rise, fall in windows],
+             "holdoff_ns": [(fall - rise) * 1e9 for rise, fall in holdoffs], "rearm_ns": [], "off_delay_ps": []}
+    for rise, fall in holdoffs:
+        cause = [photon.time for photon in photons if photon.time <= rise]
+        inside = [window for window in windows if window[0] < fall < window[1]]
+        if cause and inside:
+            released = first_crossing(time, off, 0.5 * vdd, "fall", fall, "off after the re-arm")
+            found["rearm_ns"].append((released - cause[-1]) * 1e9)
+    anode = signal(waves, "anode_a0")
+    for rise, _ in windows:
+        armed = first_crossing(time, anode, 0.5 * vdd, "fall", rise - 1e-9, "anode_a0")
+        found["off_delay_ps"].append((first_crossing(time, off, 0.5 * vdd, "fall", armed, "off") - armed) * 1e12)
+    return found
+
+
+def judged(folder, table, vdd):
+    """The waveforms, the photons of the run's log with their outcomes, and the output edges that no photon explains."""
+    waves = read(folder / table)
+    photons = schedule((folder / "run.log").read_text(errors="replace"))
+    edges = crossings(signal(waves, "time"), signal(waves, "out"), 0.5 * vdd, "rise")
+    return waves, photons, judge(photons, edges)

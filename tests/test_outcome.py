@@ -1,0 +1,50 @@
+import numpy as np
+import pytest
+from conftest import ramp
+
+from measure.outcome import Photon, errors, judge, pulses, schedule
+from measure.waveform import WaveformError
+
+NS = 1e-9
+
+
+def photons(*entries):
+    return [Photon(time * NS, "a0", expected, "missed" if expected else "ok") for time, expected in entries]
+
+
+def test_each_photon_gets_its_output():
+    placed = photons((3, True), (12, True))
+    assert judge(placed, [3.3 * NS, 12.4 * NS]) == []
+    assert [photon.outcome for photon in placed] == ["ok", "ok"]
+    assert errors(placed, []) == 0
+
+
+def test_missed_late_and_spurious_are_errors():
+    placed = photons((3, True), (8, True), (16, False))
+    unexplained = judge(placed, [4.2 * NS, 16.2 * NS])
+    assert [photon.outcome for photon in placed] == ["late", "missed", "spurious"]
+    assert errors(placed, unexplained) == 3
+
+
+def test_output_with_no_photon_is_an_error():
+    placed = photons((5, True))
+    unexplained = judge(placed, [1 * NS, 5.2 * NS, 5.6 * NS])
+    assert unexplained == pytest.approx([1 * NS, 5.6 * NS])
+    assert errors(placed, unexplained) == 2
+
+
+def test_schedule_reads_the_log():
+    text = "noise\nphoton 1.91e-08 a0 1\nphoton 3.0e-08 b7 0\n"
+    found = schedule(text)
+    assert [(photon.time, photon.spad, photon.expected) for photon in found] == [(1.91e-08, "a0", True), (3.0e-08, "b7", False)]
+
+
+def test_schedule_without_photons_fails():
+    with pytest.raises(WaveformError):
+        schedule("no photon line here\n")
+
+
+def test_pulses_are_measured_between_half_crossings():
+    time = np.linspace(0, 30 * NS, 30001)
+    value = ramp(time, 2 * NS, 0.1 * NS, 0.0, 1.8) - ramp(time, 14 * NS, 0.1 * NS, 0.0, 1.8)
+    assert [fall - rise for rise, fall in pulses(time, value, 1.8)] == pytest.approx([12 * NS], abs=1e-12)
