@@ -7,10 +7,10 @@ meagate droop of the held pull-up gates over one window
 
 .control
 set num_threads=1
-save v(trig) v(xdut.off) v(xdut.pre_n) v(xdut.xpixel0.pug_a) v(xdut.xpixel0.pug_b) v(xdut.xpixel1.pug_a) v(xdut.xpixel1.pug_b) v(xdut.xpixel2.pug_a) v(xdut.xpixel2.pug_b) v(xdut.xpixel3.pug_a) v(xdut.xpixel3.pug_b) v(xdut.xpixel4.pug_a) v(xdut.xpixel4.pug_b) v(xdut.xpixel5.pug_a) v(xdut.xpixel5.pug_b) v(xdut.xpixel6.pug_a) v(xdut.xpixel6.pug_b) v(xdut.xpixel7.pug_a) v(xdut.xpixel7.pug_b)
+save v(trig) v(xdut.off) v(xdut.pre_n) v(xdut.xpixel0.xdriver_a.pug) v(xdut.xpixel0.xdriver_b.pug) v(xdut.xpixel1.xdriver_a.pug) v(xdut.xpixel1.xdriver_b.pug) v(xdut.xpixel2.xdriver_a.pug) v(xdut.xpixel2.xdriver_b.pug) v(xdut.xpixel3.xdriver_a.pug) v(xdut.xpixel3.xdriver_b.pug) v(xdut.xpixel4.xdriver_a.pug) v(xdut.xpixel4.xdriver_b.pug) v(xdut.xpixel5.xdriver_a.pug) v(xdut.xpixel5.xdriver_b.pug) v(xdut.xpixel6.xdriver_a.pug) v(xdut.xpixel6.xdriver_b.pug) v(xdut.xpixel7.xdriver_a.pug) v(xdut.xpixel7.xdriver_b.pug)
 tran 10p 31n
 set wr_singlescale
 set wr_vecnames
-wrdata droop.txt v(trig) v(xdut.off) v(xdut.pre_n) v(xdut.xpixel0.pug_a) v(xdut.xpixel0.pug_b) v(xdut.xpixel1.pug_a) v(xdut.xpixel1.pug_b) v(xdut.xpixel2.pug_a) v(xdut.xpixel2.pug_b) v(xdut.xpixel3.pug_a) v(xdut.xpixel3.pug_b) v(xdut.xpixel4.pug_a) v(xdut.xpixel4.pug_b) v(xdut.xpixel5.pug_a) v(xdut.xpixel5.pug_b) v(xdut.xpixel6.pug_a) v(xdut.xpixel6.pug_b) v(xdut.xpixel7.pug_a) v(xdut.xpixel7.pug_b)
+wrdata droop.txt v(trig) v(xdut.off) v(xdut.pre_n) v(xdut.xpixel0.xdriver_a.pug) v(xdut.xpixel0.xdriver_b.pug) v(xdut.xpixel1.xdriver_a.pug) v(xdut.xpixel1.xdriver_b.pug) v(xdut.xpixel2.xdriver_a.pug) v(xdut.xpixel2.xdriver_b.pug) v(xdut.xpixel3.xdriver_a.pug) v(xdut.xpixel3.xdriver_b.pug) v(xdut.xpixel4.xdriver_a.pug) v(xdut.xpixel4.xdriver_b.pug) v(xdut.xpixel5.xdriver_a.pug) v(xdut.xpixel5.xdriver_b.pug) v(xdut.xpixel6.xdriver_a.pug) v(xdut.xpixel6.xdriver_b.pug) v(xdut.xpixel7.xdriver_a.pug) v(xdut.xpixel7.xdriver_b.pug)
 .endc
 .end

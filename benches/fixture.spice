@@ -1,5 +1,5 @@
 * SUPPLY RAMP
-Vdd vdd 0 PWL(0 0 1n {vdd})
+Vdd vdd 0 PWL(0 0 5n {vdd})
 
 * TRIGGER AND REFERENCE, 50 OHM AND 100 PS EDGES
 * trigger widths of the first ten periods, twidth unless a deck sets tw0 to tw9

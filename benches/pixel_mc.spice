@@ -29,7 +29,7 @@ Vph_b6 ph_b6 0 0
 Vph_b7 ph_b7 0 0
 
 * SUPPLY, TRIGGER AND BIAS
-Vdd vdd 0 PWL(0 0 1n {vdd})
+Vdd vdd 0 PWL(0 0 5n {vdd})
 Vtrig trig_source 0 PULSE(0 {vdd} {tfirst} 100p 100p {twidth} {period})
 Rtrig trig_source trig 50
 Ibias vdd ibias 10u
@@ -79,11 +79,11 @@ Xspad_b7 anode_b7 ph_b7 spad
 
 .control
 set num_threads=1
-save v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b)
+save v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b)
 tran 10p 41n
 set wr_singlescale
 set wr_vecnames
-wrdata pixel_mc.txt v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b)
+wrdata pixel_mc.txt v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b)
 echo photon $&photon1 a0 1
 echo photon $&photon2 b0 0
 echo photon $&photon3 a0 1

@@ -41,11 +41,11 @@ Vph_b7 ph_b7 0 0
 
 .control
 set num_threads=1
-save v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
+save v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
 tran 10p 91n
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
+wrdata top.txt v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
 echo photon $&photon1 b3 1
 echo photon $&photon2 a6 1
 echo photon $&photon3 a5 1

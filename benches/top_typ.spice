@@ -54,11 +54,11 @@ Vph_b7 ph_b7 0 PWL(0 0 {tp14} 0 {tp14 + 10p} 1 {tp14 + 1n} 1 {tp14 + 1.01n} 0)
 
 .control
 set num_threads=1
-save v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
+save v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
 tran 10p 266n
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
+wrdata top.txt v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off)
 echo photon $&photon1 a1 1
 echo photon $&photon2 b3 1
 echo photon $&photon3 a6 1

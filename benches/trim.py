@@ -190,10 +190,10 @@ def simulate(work, name, deck):
 
 
 # MEASUREMENTS
-def opening_delays(time, trig, anode, vdd, count):
-    """Gate-opening delay of each trigger: trig at 50% on the pin to anode_a0 at 50% of vdd."""
+def opening_delays(time, trig, anode, vdd, triggers):
+    """Gate-opening delay of the given triggers: trig at 50% on the pin to anode_a0 at 50% of vdd."""
     delays = []
-    for n in range(count):
+    for n in triggers:
         start = FIRST + n * PERIOD
         rise = waveform.first_crossing(time, trig, vdd / 2, "rise", start - 1e-9, "trig")
         fall = waveform.first_crossing(time, anode, vdd / 2, "fall", rise, "anode_a0")
@@ -218,7 +218,7 @@ def run_search(work, top, vdd):
     def at(name, moment):
         return level(time, waveform.signal(waves, f"v({name})"), moment, vdd, name)
 
-    delays = opening_delays(time, waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, SEARCH_TRIGGERS)
+    delays = opening_delays(time, waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, range(SEARCH_TRIGGERS))
     for n, delay in enumerate(delays):
         early = at("xdut.early", FIRST + n * PERIOD + 5e-9)
         print(f"trial {n}: delay {delay * 1e12:.1f} ps, early {int(early)}", file=sys.stderr)
@@ -233,7 +233,7 @@ def run_sweep(work, top, codes, vdd):
         simulate(work, f"code{code}", code_deck(work, top, code, vdd))
         waves = waveform.read(work / f"code{code}.txt")
         time = waves["time"]
-        delays[code] = opening_delays(time, waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, 2)[1]
+        delays[code] = opening_delays(time, waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, [1])[0]
     return delays
 
 

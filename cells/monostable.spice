@@ -3,13 +3,13 @@
 .subckt monostable in clear ibias out vdd vss timing=12
 * ramp capacitor and charge current from the time in ns at tt, fitted at 7.4 and 12 ns
 .param cap_w={0.6 + 0.435*(timing - 7.4)}
-.param charge_w={16*(1.69 - 0.0413*(timing - 7.4))}
+.param charge_w={6*(1.527 - 0.00674*(timing - 7.4))}
 * BIAS
-XMbias ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ diode for the 10 uA from the bench
-XMmirror pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=4 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for headroom at 1.62 V
-XMcharge ramp pbias vdd vdd sky130_fd_pr__pfet_01v8 w={charge_w} l=2 ad={0.29*charge_w} as={0.29*charge_w} pd={2*(charge_w+0.29)} ps={2*(charge_w+0.29)}
-XMload trip_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The bias block draws a copy of the delay line's 10 uA out of ibias, so the mirror is one pfet diode. Short channels
+* keep the gate area on ibias small enough for the node to settle within a few ns of a fast supply ramp.
+XMdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short for a small gate area on ibias
+XMcharge ramp ibias vdd vdd sky130_fd_pr__pfet_01v8 w={charge_w} l=0.75 ad={0.29*charge_w} as={0.29*charge_w} pd={2*(charge_w+0.29)} ps={2*(charge_w+0.29)}
+XMload trip_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * TIMING RAMP
 * Thin-oxide gate capacitance times a gate-source voltage at a copy of ibias sets the time, so neither the MIM
@@ -37,6 +37,8 @@ XMpc set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 Xreset timeout clear reset_n vdd vss nor2
 Xq set_n qb q vdd vss nand2
 Xqb reset_n q qb vdd vss nand2
+* qb rides up with the supply, so the latch powers up reset and the group stays closed
+XMpower_up vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF of gate to vdd
 Xidle q idle vdd vss inv wn=0.84 wp=0.84
 
 * OUTPUT BUFFER

@@ -11,6 +11,8 @@ Xset trig d3 set_n vdd vss nand2 wn=1.68 wp=1.26 $ first gate of the opening pat
 * cleared once the window is set, so the close never depends on trig's level
 Xq set_n qb trig_early vdd vss nand2 wn=2.52 wp=3.36 $ drives about 40 fF of delay line, sequencer and row wire
 Xqb reset_n trig_early qb vdd vss nand2 wn=0.42 wp=0.42
+* qb rides up with the supply, so no opening is requested at power-up
+XMpower_up vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF of gate to vdd
 Xw1 window w1 vdd vss inv wn=0.42 wp=0.84 l=0.3 $ clears only after the sequencer has taken over from the latch
 Xw2 w1 w2 vdd vss inv wn=0.42 wp=0.84 l=0.3
 Xw3 w2 reset_n vdd vss inv wn=0.42 wp=0.84 l=0.3

@@ -75,3 +75,32 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - minor
      - A fall of arm releases pre_n at once, ahead of rel.
      - deadtime prints overlap_ps for arm pulses from 50 ps to 1 ns.
+   * - S1
+     - A 0.5 ns trigger fell before the trimmed edge, so nothing asked for precharge when pd rose;
+       a 20 ns trigger was still high at the close.
+     - serious
+     - The trigger block latches the opening request on trig's rising edge and clears it once the
+       window is set, so the delay line and the sequencer see the same request for any width.
+     - top runs a 0.5 ns and a 20 ns trigger at every corner; top_typ runs both at tt. The
+       deadtime bench still uses a 4 ns trigger (pending).
+   * - S2
+     - The MIM capacitor's corner alone moved the window outside 11.0 to 13.0 ns.
+     - serious
+     - Thin-oxide accumulation capacitor, charged from a copy of ibias, with a trip set by a gate
+       voltage, not by vdd.
+     - rows window and holdoff on every window of top at the three corners; crossed corners are
+       still to be run (pending).
+   * - S3
+     - A photon between the anodes' arming and off's release came out late, and nothing bounded
+       that interval.
+     - serious
+     - off now follows pre_n's release, with the replica sense as an interlock; the senses are
+       pulled high during precharge.
+     - row off_delay (at most 800 ps) on every opening of top; top places a photon 1.35 ns after
+       trig, inside that interval, and counts an output more than 1 ns late as an error.
+   * - S4
+     - A hold-off of 3 ns passed every row, since no photon fell inside the hold-off.
+     - serious
+     - Photons 7.0 ns after a detection, which must give no output.
+     - top, top_typ and pixel_mc place such a photon; row holdoff holds every hold-off to at
+       least 7.2 ns.

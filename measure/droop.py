@@ -3,7 +3,7 @@
 import numpy as np
 
 from .edge import opening
-from .waveform import SIDES, WaveformError, first_crossing, node, post, read, run_folder, signal, supply
+from .waveform import SIDES, WaveformError, first_crossing, held_gate, post, read, run_folder, signal, supply
 
 
 def held_interval(waves, vdd):
@@ -17,18 +17,19 @@ def held_interval(waves, vdd):
 
 
 def droop(time, value, released, closed):
-    """Held value at the release minus the lowest value before the close."""
+    """The largest fall of the held node below its own highest value so far, between the release and the close."""
     inside = (time >= released) & (time <= closed)
     if not inside.any():
         raise WaveformError("no sample between the release and the close")
-    return float(np.interp(released, time, value) - value[inside].min())
+    held = value[inside]
+    return float((np.maximum.accumulate(held) - held).max())
 
 
 def figures(waves, vdd):
     time = signal(waves, "time")
     released, closed = held_interval(waves, vdd)
-    drops = [droop(time, signal(waves, node(pixel, side, "pug")), released, closed) for pixel, side in SIDES]
-    lowest = min(signal(waves, node(pixel, side, "pug"))[(time >= released) & (time <= closed)].min() for pixel, side in SIDES)
+    drops = [droop(time, signal(waves, held_gate(pixel, side)), released, closed) for pixel, side in SIDES]
+    lowest = min(signal(waves, held_gate(pixel, side))[(time >= released) & (time <= closed)].min() for pixel, side in SIDES)
     return {"droop_mv": max(drops) * 1e3, "pug_margin_mv": (lowest - (vdd - 0.3)) * 1e3, "held_ns": (closed - released) * 1e9}
 
 

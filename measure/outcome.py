@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from .waveform import WaveformError, crossings, first_crossing, read, signal
 
 LATEST_NS = 1.0
+SUPPLY_LOWEST = 1.62  # the specification's lowest supply; out is judged once vdd has reached it
 PHOTON = re.compile(r"^\s*photon\s+(\S+)\s+(\S+)\s+([01])\s*$", re.M)
 
 
@@ -85,9 +86,16 @@ def timing(waves, vdd, photons, prefix=""):
     return found
 
 
+def powered(waves):
+    """The moment the supply ramp reaches the lowest supply of the specification."""
+    return first_crossing(signal(waves, "time"), signal(waves, "vdd"), SUPPLY_LOWEST - 1e-3, "rise", 0.0, "vdd")
+
+
 def judged(folder, table, vdd):
-    """The waveforms, the photons of the run's log with their outcomes, and the output edges that no photon explains."""
+    """The waveforms, the photons of the run's log with their outcomes, the output edges that no photon explains,
+    and the output edges seen while the supply was still below its specified range."""
     waves = read(folder / table)
     photons = schedule((folder / "run.log").read_text(errors="replace"))
     edges = crossings(signal(waves, "time"), signal(waves, "out"), 0.5 * vdd, "rise")
-    return waves, photons, judge(photons, edges)
+    valid = powered(waves)
+    return waves, photons, judge(photons, [edge for edge in edges if edge >= valid]), [edge for edge in edges if edge < valid]

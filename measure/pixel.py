@@ -19,12 +19,12 @@ def hold_minus_trip(waves, vdd, photon):
 
 
 def figures(folder, vdd):
-    waves, photons, unexplained = judged(folder, "pixel_mc.txt", vdd)
+    waves, photons, unexplained, ramping = judged(folder, "pixel_mc.txt", vdd)
     time = signal(waves, "time")
     first = photons[0].time
     latency = first_crossing(time, signal(waves, "out"), 0.5 * vdd, "rise", first, "out") - first
     values = {"detected": [sum(photon.expected and photon.outcome == "ok" for photon in photons)],
-              "errors": [errors(photons, unexplained)],
+              "errors": [errors(photons, unexplained)], "ramp_outputs": [len(ramping)],
               "latency_ps": [latency * 1e12], "hold_minus_trip_mv": [hold_minus_trip(waves, vdd, first) * 1e3]}
     start = first_crossing(time, signal(waves, "trig"), 0.5 * vdd, "rise", 0.0, "trig")
     released = first_crossing(time, signal(waves, "off"), 0.5 * vdd, "fall", start, "off")

@@ -45,8 +45,13 @@ def anode(pixel, side):
 
 
 def node(pixel, side, name):
-    """A net inside pixel i of the top cell: the sense output s or the held gate pug of side a or b."""
+    """A net of side a or b inside pixel i of the top cell, such as the sense output s."""
     return f"xdut.xpixel{pixel}.{name}_{side}"
+
+
+def held_gate(pixel, side):
+    """The held pull-up gate of the driver of side a or b in pixel i of the top cell."""
+    return f"xdut.xpixel{pixel}.xdriver_{side}.pug"
 
 
 SIDES = [(pixel, side) for pixel in range(8) for side in "ab"]

@@ -17,7 +17,7 @@ def window(tmp_path, sag, worst=(0, "a"), with_close=True):
     for pixel, side in SIDES:
         drop = sag if (pixel, side) == worst else 0.01
         held = VDD - ramp(TIME, 2.2 * NS, 11 * NS, 0.0, drop)
-        signals[f"xdut.xpixel{pixel}.pug_{side}"] = np.where(TIME > 14.5 * NS, 0.0, held)
+        signals[f"xdut.xpixel{pixel}.xdriver_{side}.pug"] = np.where(TIME > 14.5 * NS, 0.0, held)
     write_table(tmp_path / "droop.txt", TIME, signals)
     return read(tmp_path / "droop.txt")
 
@@ -36,3 +36,10 @@ def test_discharge_after_the_close_is_not_droop(tmp_path):
 def test_no_close_fails(tmp_path):
     with pytest.raises(WaveformError):
         droop.figures(window(tmp_path, 0.05, with_close=False), VDD)
+
+
+def test_a_rise_after_the_release_is_no_droop():
+    time = np.linspace(0, 10, 101)
+    value = np.where(time < 5, 1.98 + 0.004 * time, 2.0 - 0.003 * (time - 5))
+    assert droop.droop(time, value, 0.0, 10.0) == pytest.approx(0.015, abs=1e-3)
+    assert droop.droop(time, 1.98 + 0.001 * time, 0.0, 10.0) == 0.0

@@ -48,3 +48,20 @@ def test_pulses_are_measured_between_half_crossings():
     time = np.linspace(0, 30 * NS, 30001)
     value = ramp(time, 2 * NS, 0.1 * NS, 0.0, 1.8) - ramp(time, 14 * NS, 0.1 * NS, 0.0, 1.8)
     assert [fall - rise for rise, fall in pulses(time, value, 1.8)] == pytest.approx([12 * NS], abs=1e-12)
+
+
+def test_outputs_are_judged_once_the_supply_is_in_range(tmp_path):
+    from conftest import write_table
+
+    from measure.outcome import judged
+
+    time = np.linspace(0, 30 * NS, 30001)
+    vdd = ramp(time, 0, 5 * NS, 0.0, 1.62)
+    out = sum(ramp(time, start * NS, 0.05 * NS, 0.0, 1.62) - ramp(time, (start + 1) * NS, 0.05 * NS, 0.0, 1.62)
+              for start in (3.5, 12.0, 20.2))
+    write_table(tmp_path / "top.txt", time, {"vdd": vdd, "out": out})
+    (tmp_path / "run.log").write_text("photon 2e-08 a0 1\n")
+    _, photons, unexplained, ramping = judged(tmp_path, "top.txt", 1.62)
+    assert ramping == pytest.approx([3.525 * NS], abs=2e-12)
+    assert unexplained == pytest.approx([12.025 * NS], abs=2e-12)
+    assert photons[0].outcome == "ok"

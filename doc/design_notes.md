@@ -39,3 +39,15 @@ runs of the block named, unless a sign-off run is named.
 
 - **Trigger to trig_early 180 ps at tt.** The latch drove a two-inverter buffer. The latch's output NAND now drives the
   40 fF load directly, and the delay is 136 ps.
+
+## Whole circuit
+
+- **Timestep too small at a SPAD cathode in the second period.** The trapezoidal rule rang on the avalanche source's
+  sharp turn-on. Every bench runs with `method=gear`.
+- **Both monostables powered up set** and the group opened on its own during the supply ramp. A small pfet gate
+  capacitor from each latch's qb node to vdd pulls qb up with the supply, so the monostables and the trigger latch
+  power up reset.
+- **out pulses once while the supply ramps,** at about 1.3 V with a 5 ns ramp. Below about 1.4 V the sequencer's off
+  gate and the tree resolve at the same time, and the anodes start at 0 V, armed. The specification's supply range
+  starts at 1.62 V, so the benches judge out from the moment the ramp reaches 1.62 V, and print each earlier pulse as
+  `ramp_outputs`. The pulse is listed in the datasheet as a power-up condition.
