@@ -2,15 +2,12 @@ meagate one pixel under mismatch, a photon in the window and one after the hold-
 .include ../benches/spad.spice
 
 .param tfirst=16n period=25n twidth=4n
-.param t_before=1.35n t_early=2.2n t_inside=9.2n t_pair=11.75n t_late=11.3n t_after=16n
+.param t_early=2.2n t_inside=9.2n t_pair=11.75n t_late=11.3n t_after=16n
 
 * PHOTONS
 .param tp1 = {tfirst + 0*period + t_early}
-.csparam photon1 = {tp1}
 .param tp2 = {tfirst + 0*period + t_inside}
-.csparam photon2 = {tp2}
 .param tp3 = {tfirst + 0*period + t_pair}
-.csparam photon3 = {tp3}
 Vph_a0 ph_a0 0 PWL(0 0 {tp1} 0 {tp1 + 10p} 1 {tp1 + 1n} 1 {tp1 + 1.01n} 0 {tp3} 0 {tp3 + 10p} 1 {tp3 + 1n} 1 {tp3 + 1.01n} 0)
 Vph_a1 ph_a1 0 0
 Vph_a2 ph_a2 0 0
@@ -27,6 +24,7 @@ Vph_b4 ph_b4 0 0
 Vph_b5 ph_b5 0 0
 Vph_b6 ph_b6 0 0
 Vph_b7 ph_b7 0 0
+
 
 * SUPPLY, TRIGGER AND BIAS
 Vdd vdd 0 PWL(0 0 5n {vdd})
@@ -79,13 +77,13 @@ Xspad_b7 anode_b7 ph_b7 spad
 
 .control
 set num_threads=1
-save v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b)
+save v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b) v(ph_a0) v(ph_b0)
 tran 10p 41n
 set wr_singlescale
 set wr_vecnames
-wrdata pixel_mc.txt v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b)
-echo photon $&photon1 a0 1
-echo photon $&photon2 b0 0
-echo photon $&photon3 a0 1
+wrdata pixel_mc.txt v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b) v(ph_a0) v(ph_b0)
+echo photon a0 1
+echo photon b0 0
+echo photon a0 1
 .endc
 .end

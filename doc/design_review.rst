@@ -96,8 +96,9 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - serious
      - off now follows pre_n's release, with the replica sense as an interlock; the senses are
        pulled high during precharge.
-     - row off_delay (at most 800 ps) on every opening of top; top places a photon 1.35 ns after
-       trig, inside that interval, and counts an output more than 1 ns late as an error.
+     - row off_delay (at most 500 ps) on every opening of top; top and top_typ place a photon
+       100 ps after its own anode falls through 50%, inside that interval, and count an output more
+       than 1 ns after it as an error.
    * - S4
      - A hold-off of 3 ns passed every row, since no photon fell inside the hold-off.
      - serious

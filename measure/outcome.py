@@ -7,7 +7,7 @@ from .waveform import WaveformError, crossings, first_crossing, read, signal
 
 LATEST_NS = 1.0
 SUPPLY_LOWEST = 1.62  # the specification's lowest supply; out is judged once vdd has reached it
-PHOTON = re.compile(r"^\s*photon\s+(\S+)\s+(\S+)\s+([01])\s*$", re.M)
+PHOTON = re.compile(r"^\s*photon\s+(\w+)\s+([01])\s*$", re.M)
 
 
 @dataclass
@@ -18,16 +18,19 @@ class Photon:
     outcome: str = "missed"
 
 
-def schedule(log_text):
-    """Photons as the deck's control section echoes them: 'photon TIME SPAD EXPECTED'."""
-    found = []
-    for time, spad, expected in PHOTON.findall(log_text):
-        try:
-            found.append(Photon(float(time), spad, expected == "1", "missed" if expected == "1" else "ok"))
-        except ValueError:
-            raise WaveformError(f"photon time {time!r} is not a number") from None
-    if not found:
+def schedule(log_text, waves):
+    """Photons in the order that the deck's control section echoes them, 'photon SPAD EXPECTED', each timed by the
+    next rising edge of its control node ph_SPAD in the waveforms."""
+    wanted = PHOTON.findall(log_text)
+    if not wanted:
         raise WaveformError("the log names no photon")
+    time, found = signal(waves, "time"), []
+    for spad in dict.fromkeys(spad for spad, _ in wanted):
+        edges = crossings(time, signal(waves, f"ph_{spad}"), 0.5, "rise")
+        expected = [flag == "1" for name, flag in wanted if name == spad]
+        if len(edges) != len(expected):
+            raise WaveformError(f"ph_{spad} has {len(edges)} photon edges, and the log names {len(expected)}")
+        found += [Photon(edge, spad, flag, "missed" if flag else "ok") for edge, flag in zip(edges, expected)]
     return sorted(found, key=lambda photon: photon.time)
 
 
@@ -95,7 +98,7 @@ def judged(folder, table, vdd):
     """The waveforms, the photons of the run's log with their outcomes, the output edges that no photon explains,
     and the output edges seen while the supply was still below its specified range."""
     waves = read(folder / table)
-    photons = schedule((folder / "run.log").read_text(errors="replace"))
+    photons = schedule((folder / "run.log").read_text(errors="replace"), waves)
     edges = crossings(signal(waves, "time"), signal(waves, "out"), 0.5 * vdd, "rise")
     valid = powered(waves)
     return waves, photons, judge(photons, [edge for edge in edges if edge >= valid]), [edge for edge in edges if edge < valid]

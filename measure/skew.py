@@ -1,4 +1,4 @@
-"""Detection-to-output skew over the 16 SPAD positions, one short run each."""
+"""Detection-to-output skew over the 16 SPAD positions, one photon a period."""
 
 from .waveform import SIDES, anode, first_crossing, post, read, run_folder, signal, supply
 
@@ -10,18 +10,18 @@ def delay(waves, photon, vdd):
     return first_crossing(time, signal(waves, "out"), 0.5 * vdd, "rise", edge, "out") - edge
 
 
-def figures(folder, vdd):
+def figures(waves, vdd):
     delays = {}
     for pixel, side in SIDES:
         name = anode(pixel, side)[len("anode_"):]
-        delays[name] = delay(read(folder / f"skew_{name}.txt"), f"ph_{name}", vdd)
+        delays[name] = delay(waves, f"ph_{name}", vdd)
     slowest, fastest = max(delays, key=delays.get), min(delays, key=delays.get)
     return {"skew_ps": (delays[slowest] - delays[fastest]) * 1e12, "slowest_ps": delays[slowest] * 1e12,
             "fastest_ps": delays[fastest] * 1e12, "ab_ps": max(abs(delays[f"a{i}"] - delays[f"b{i}"]) for i in range(8)) * 1e12}
 
 
 def main():
-    post(lambda: figures(run_folder(), supply()))
+    post(lambda: figures(read(run_folder() / "skew.txt"), supply()))
 
 
 if __name__ == "__main__":

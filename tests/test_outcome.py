@@ -33,15 +33,30 @@ def test_output_with_no_photon_is_an_error():
     assert errors(placed, unexplained) == 2
 
 
-def test_schedule_reads_the_log():
-    text = "noise\nphoton 1.91e-08 a0 1\nphoton 3.0e-08 b7 0\n"
-    found = schedule(text)
-    assert [(photon.time, photon.spad, photon.expected) for photon in found] == [(1.91e-08, "a0", True), (3.0e-08, "b7", False)]
+def photon_nodes(edges):
+    """Waveforms with a photon edge on ph_SPAD at each time (ns) given for it."""
+    time = np.linspace(0, 40 * NS, 40001)
+    return {"time": time} | {f"ph_{spad}": sum(ramp(time, at * NS, 0.01 * NS, 0.0, 1.0) - ramp(time, (at + 1) * NS, 0.01 * NS, 0.0, 1.0)
+                                                for at in times) for spad, times in edges.items()}
+
+
+def test_schedule_takes_times_from_the_photon_nodes():
+    waves = photon_nodes({"a0": [3, 20], "b7": [12]})
+    found = schedule("noise\nphoton a0 1\nphoton b7 0\nphoton a0 1\n", waves)
+    assert [(round(photon.time / NS, 3), photon.spad, photon.expected) for photon in found] == [
+        (3.005, "a0", True), (12.005, "b7", False), (20.005, "a0", True)]
 
 
 def test_schedule_without_photons_fails():
     with pytest.raises(WaveformError):
-        schedule("no photon line here\n")
+        schedule("no photon line here\n", photon_nodes({"a0": [3]}))
+
+
+def test_schedule_and_photon_edges_must_agree():
+    with pytest.raises(WaveformError):
+        schedule("photon a0 1\nphoton a0 1\n", photon_nodes({"a0": [3]}))
+    with pytest.raises(WaveformError):
+        schedule("photon a0 1\n", photon_nodes({"b1": [3]}))
 
 
 def test_pulses_are_measured_between_half_crossings():
@@ -59,8 +74,9 @@ def test_outputs_are_judged_once_the_supply_is_in_range(tmp_path):
     vdd = ramp(time, 0, 5 * NS, 0.0, 1.62)
     out = sum(ramp(time, start * NS, 0.05 * NS, 0.0, 1.62) - ramp(time, (start + 1) * NS, 0.05 * NS, 0.0, 1.62)
               for start in (3.5, 12.0, 20.2))
-    write_table(tmp_path / "top.txt", time, {"vdd": vdd, "out": out})
-    (tmp_path / "run.log").write_text("photon 2e-08 a0 1\n")
+    photon = ramp(time, 20 * NS, 0.01 * NS, 0.0, 1.0)
+    write_table(tmp_path / "top.txt", time, {"vdd": vdd, "out": out, "ph_a0": photon})
+    (tmp_path / "run.log").write_text("photon a0 1\n")
     _, photons, unexplained, ramping = judged(tmp_path, "top.txt", 1.62)
     assert ramping == pytest.approx([3.525 * NS], abs=2e-12)
     assert unexplained == pytest.approx([12.025 * NS], abs=2e-12)
