@@ -2,8 +2,9 @@
 
 .subckt arbiter anode ref rst early vdd vss
 * MID-SUPPLY REFERENCE
-Xupper vdd mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ about 140 kohm, 6 uA through the pair
-Xlower mid vss vss sky130_fd_pr__res_high_po_0p35 l=150
+Xupper vdd mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ 300 um of poly in all, 6 uA
+Xmiddle mid ref_level vss sky130_fd_pr__res_high_po_0p35 l=18 $ ref_level at 0.44 vdd centres the flip point over the corners
+Xlower ref_level vss vss sky130_fd_pr__res_high_po_0p35 l=132
 XMmid_cap vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ absorbs the kickback of each decision
 
 * COMPARATOR
@@ -17,6 +18,15 @@ XMload_late late_n early_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as
 XMload_early early_n late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMreset_late late_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, so the release of the precharge sets when the outputs start to fall
 XMreset_early early_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* SLOPE PAIR
+* ref against ref_level adds ref's rise to the late side while the comparator resolves, so a slow corner's
+* later decision is offset by ref's rise in the meantime. The pair's current runs through a device gated by
+* the anode, so ref cannot outvote an anode that is already low.
+XMslope_ref late_side ref slope_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight of ref's rise against the anode's fall
+XMslope_level early_side ref_level slope_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMslope_limit slope_tail anode slope_switch vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sets the pair's current; narrower leaves ss_cold late
+XMslope_switch slope_switch ref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the limit device alone sets the current
 
 * DECISION LATCH
 * both comparator outputs see the same inverter, so the load adds no offset

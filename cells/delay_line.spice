@@ -94,10 +94,9 @@ XMdump vdd dump_gate starve vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=
 XMprecharge ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so it barely fights the legs while in rises
 XMramp_cap vss ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the rest of the ramp charge
 
-* OUTPUT BUFFER
-Xsense ramp sensed vdd vss inv wn=1.26 wp=2.52 $ its gate is most of the ramp charge
-Xbuffer sensed buffered vdd vss inv wn=1.26 wp=2.52
-XMsnap ramp sensed snap_source vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls ramp down once sensed starts to rise, so the trip is sharp
+* OUTPUT
+Xsense ramp out vdd vss inv wn=1.26 wp=3.78 $ drives open directly, so no buffer adds to the fixed delay; its gate is most of the ramp charge
+Xbuffer out buffered vdd vss inv wn=0.84 wp=1.68 $ only the hold and dump gates
+XMsnap ramp out snap_source vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls ramp down once out starts to rise, so the trip is sharp
 XMsnap_enable snap_source in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xout buffered out vdd vss inv wn=2.52 wp=5.04
 .ends delay_line

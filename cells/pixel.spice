@@ -20,10 +20,12 @@ XMboost_b boost_b anode_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 
 XMpre_b s_b pre_n boost_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * TREE INPUT AOI21
-* off is the outer pfet, so both detection paths charge hit through the same precharged stack node
-XMpoff stack off vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XMpa hit s_a stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ with XMpoff, lifts the 25 um branch and the first NOR2 in about 100 ps
-XMpb hit s_b stack vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* off is the outer pfet, so both detection paths charge hit through the same precharged stack node.
+* With s outer, XMpa and XMpb would keep their sources at vdd and load s with their whole channel while the
+* weak pfet lifts it at an opening: s would reach 90% about 150 ps later at ss_cold.
+XMpoff stack off vdd vdd sky130_fd_pr__pfet_01v8 w=3.78 l=0.15 ad=0.57 as=1.1 pd=4.08 ps=8.14 $ sets off to out; with XMnoff, 4.2 um of gate per pixel on the off row
+XMpa hit s_a stack vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.32 pd=4.78 ps=2.4 $ wider slows the rise of s on the weak pfet at an opening
+XMpb hit s_b stack vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.32 pd=4.78 ps=2.4
 XMnoff hit off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * The series pair is split into two mirrored stacks. With a single stack, hit also charges the

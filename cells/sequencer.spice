@@ -17,19 +17,34 @@ Xarm_n window hold_n arm_n vdd vss nand2
 Xarm arm_n arm vdd vss inv
 
 * PD LATCH AND BUFFER
-* open reaches pd through two gates and nothing else waits on it. pd holds itself through its own nfet until req
-* falls, and req wins, so a long open or a late re-arm cannot hold the row on after the close.
-XMn_open pd_n open foot vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast path
+* open reaches pd through two gates, once the pull-up gates are precharged. pd holds itself through its own nfet until
+* req falls, and req wins, so a long open or a late re-arm cannot hold the row on after the close.
+XMn_open pd_n open open_foot vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=0.63 pd=8.98 ps=4.5 $ fast path
+XMn_ready open_foot ready vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=0.63 as=1.22 pd=4.5 ps=8.98
 XMn_hold pd_n pd foot vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMn_arm pd_n arm go vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
 XMn_late go pre_late foot vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.98 ps=3.94
 XMn_req foot req vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMp_req pd_n req vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ the close
-XMp_open stack_a open vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
-XMp_hold stack_b pd stack_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.25 pd=1.98 ps=1.98
-XMp_arm pd_n arm stack_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
-XMp_late pd_n pre_late stack_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
+XMp_hold stack_a pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
+XMp_arm stack_b arm stack_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.25 pd=1.98 ps=1.98
+XMp_late stack_b pre_late stack_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.25 pd=1.98 ps=1.98
+XMp_open pd_n open stack_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
+XMp_ready pd_n ready stack_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
 Xpd pd_n pd vdd vss inv wn=4.2 wp=10.5 $ about 150 fF of pull-down gates and row wire, 10-90% well under 100 ps
+
+* PRECHARGE SEEN
+* An early open waits here until the pull-up gates are precharged, which sets the dead time at the opening for the
+* short codes. pug_copy is a driver's pull-up gate, its release nfet and hold capacitor, so it tracks the row over
+* corners. Its precharge pfet is 1.5 times the driver's, so ready rises about the gate delays of ready, pd_n and pd
+* before the row's pull-up gates reach vdd - 0.3 V.
+XMcopy_pre pug_copy pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.1 ps=3.1 $ 40 ps dead time at ff_hot, 100 ps at ss 1.62 V
+XMcopy_rel pug_copy rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMcopy_hold vss pug_copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMcopy_up vdd pug_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pull-up's gate
+XMready_n_n ready_n pug_copy vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMready_n_p ready_n pug_copy vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xready req_n ready_n ready vdd vss nor2 wn=0.84 wp=5.04 $ ready only while req is high, so the close still wins
 
 * RELEASE
 * rel falls as soon as req rises. It rises only a dead time after req and pd have fallen, and after pre_n is
@@ -75,6 +90,7 @@ XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0
 * sense load as in a pixel, the tree input and 12 um of wire, with the detector in place of the tree input's pfet
 XMload_n1 vss replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMload_n2 vss replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMload_p vdd replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the tree input's pfet is 0.42 um wider than the detector's
 Cload replica_s vss 1.8f
 
 * replica anode low

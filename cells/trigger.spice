@@ -5,11 +5,11 @@
 Xd1 trig d1 vdd vss inv wn=0.42 wp=0.84 l=0.3 $ long gates set the pulse width, about 90 ps at ff_hot
 Xd2 d1 d2 vdd vss inv wn=0.42 wp=0.84 l=0.3
 Xd3 d2 d3 vdd vss inv wn=0.42 wp=0.84 l=0.3
-Xset trig d3 set_n vdd vss nand2 wn=1.68 wp=1.26 $ first gate of the opening path, sized for speed
+Xset trig d3 set_n vdd vss nand2 wn=2.52 wp=1.26 $ first gate of the opening path, sized for speed
 
 * OPENING LATCH
 * cleared once the window is set, so the close never depends on trig's level
-Xq set_n qb trig_early vdd vss nand2 wn=2.52 wp=3.36 $ drives about 40 fF of delay line, sequencer and row wire
+Xq set_n qb trig_early vdd vss nand2 wn=2.52 wp=6.72 $ its pfet lifts about 40 fF of delay line, sequencer and row wire
 Xqb reset_n trig_early qb vdd vss nand2 wn=0.42 wp=0.42
 * qb rides up with the supply, so no opening is requested at power-up
 XMpower_up vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF of gate to vdd

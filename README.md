@@ -38,6 +38,22 @@ RESULTS_TABLE
 
 The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 
+## Operating conditions
+
+- The first trigger after power-up comes at least 11 ns after the supply reaches 1.62 V; the monostables' bias settles
+  within about 12 ns of the start of a 5 ns supply ramp.
+- out may pulse once while the supply ramps below 1.62 V. The benches judge out from the moment the supply reaches
+  1.62 V and print the earlier pulses as `ramp_outputs`.
+- The code resets to 10000 with rst_n low. A search takes six trigger periods after cal rises and ends with cal_done.
+- The trim search needs the 1.000 ns reference edge on ref. ref may stay low in operation.
+
+## Known shortfalls
+
+Every figure below the specification's limit, and every part not built yet, is listed in `signoff/pending` with its
+best figure, and CI prints that list. In short: the slow corner re-arms too late after a detection and cannot reach a
+1.00 ns opening, so the whole-circuit rows and the trim row fail at ss_cold; the layout of the pixel, the real-number
+model and the trim logic's own bench and flow are not built yet.
+
 ## Use
 
 Two commands do all the set-up and work:

@@ -23,10 +23,23 @@ runs of the block named, unless a sign-off run is named.
 - **Opening delay of 2.74 ns at the mid code in the first whole-circuit run.** The delay line and both monostables
   each had a diode on the one ibias pin, so the bench's 10 uA split three ways. The delay line now owns the only diode,
   and a bias block copies its current with matching units into each monostable.
-- **Monostables dead for 80 ns after the supply ramp.** The pfet bias nodes (about 1 pF) are coupled up to vdd by the
-  ramp and pulled down by only 10 uA.
+- **Monostables dead for 80 ns after the supply ramp.** The pfet bias nodes (about 1 pF) were coupled up to vdd by the
+  ramp and pulled down by only 10 uA. The bias block now sinks each monostable's current through ten delay-line units
+  under a low-threshold cascode, and each monostable has a single pfet diode of l=0.75 with about 16 um2 of gate on
+  it. A monostable set 14 ns after the ramp now gives its settled time within 0.4%.
+- **Window of 13.64 ns at ss_cold through the bias copy.** The copy's unit devices had 0.27 V on their drains against
+  0.76 V on the delay line's diode. The cascode holds those drains at about 0.19 V at every corner.
 
 ## Sequencer
+
+- **off released 1.25 ns after the anodes at ss_cold.** The sense output rose through its weak pfet only, and off
+  waited for the replica sense to pass 90%. Each sense now has a pull-up of two series pfets, gated by its anode and by
+  pre_n, so s is high about 200 ps after the anode's 50% point, and off follows pre_n's release with the replica sense
+  as an interlock. off now falls 0.38 ns after the anodes at tt and 0.58 ns at ss_cold.
+- **pd rose 80 ps before the pull-up gates were precharged at ss with code 31.** The trimmed edge did not wait for the
+  precharge, and the dead-time bench, whose opening comes 1 ns after trig, did not show it. A copy of the pull-up gate
+  with a 1.5 times stronger precharge pfet now gates the open path, so pd waits for the precharge. At ss the precharge
+  then sets the shortest opening delay (1.30 ns at 1.62 V, 27 C), and no code reaches 1.00 ns there.
 
 - **Open dead time of 7 ps at ss_cold.** Precharge launched from trig_early was too slow against the fast pd path.
   The request and release paths were shortened and their drivers enlarged.
@@ -34,6 +47,19 @@ runs of the block named, unless a sign-off run is named.
   a pixel's load and a high-trip detector.
 - **Precharge and release overlapped 12 to 34 ps on a 500 ps arm pulse.** rel rose before pre_n when pd never rose.
   rel now also waits for pre_n to be high.
+
+## Trim
+
+- **Arbiter decision point 16, 34 and 1 ps after ref at tt, ss_cold and ff_hot.** The comparator resolves later at
+  the slow corner. A second input pair compares ref with a 0.44 vdd tap of the divider and pushes toward late while the
+  comparator decides, so a slow decision is cancelled by ref's rise. Its current runs through a device gated by the
+  anode, so ref never outvotes an anode that is already low. The flip point is now -0.2, 3.6 and -5.4 ps, at the cost
+  of 13 fF on anode_a0. A pfet track-and-hold gated by ref was tried first and dropped, because with body effect it
+  could not follow the anode below 1.1 V at ss_cold.
+- **Delay steps of 31 ps at code 15 to 16 against 12 elsewhere.** Small switches sat on the large legs. Switch widths
+  now scale with the leg weight, and every mirror device is a separate unit.
+- **The trim logic stayed unknown after the supply ramp.** rst_n held low from t=0 gave no edge. The logic's reset is
+  taken after the standard-cell inverter, which ramps with the supply.
 
 ## Trigger input
 
