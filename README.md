@@ -20,7 +20,16 @@ trig ─► trigger latch ─┬─► delay_line (5-bit trim) ─► open ─�
 
 ## Results
 
-RESULTS_TABLE
+<!-- results from signoff -->
+The table of results is pasted here by `doc/results.py` from a named `signoff run`; the first complete run had not
+finished when this was written.
+<!-- end of results -->
+
+![Gate opening at tt](doc/edge_tt.png)
+
+![Three periods at tt](doc/top_tt.png)
+
+The two plots are drawn by `doc/plots.py` (it needs matplotlib) from the waveforms of the same run.
 
 ## Ports
 
