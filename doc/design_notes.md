@@ -77,3 +77,11 @@ runs of the block named, unless a sign-off run is named.
   gate and the tree resolve at the same time, and the anodes start at 0 V, armed. The specification's supply range
   starts at 1.62 V, so the benches judge out from the moment the ramp reaches 1.62 V, and print each earlier pulse as
   `ramp_outputs`. The pulse is listed in the datasheet as a power-up condition.
+
+## Open after the first CI run
+
+- **Trim bench stops at ss_cold, 27 C.** The arbiter's output is still at 1.16 V when the search samples it at the end
+  of the first trial, because at ss no code brings the anode through 50% before ref. The bench fails rather than
+  guessing a decision. The fix belongs with a faster precharge at ss.
+- **pixel_mc sample 36 gives no value.** Its re-arm is cut short by the window's close, and the photon-to-re-armed
+  measurement has no off fall to find. The measurement should skip a re-arm that the close cuts short.
