@@ -28,8 +28,10 @@ def droop(time, value, released, closed):
 def figures(waves, vdd):
     time = signal(waves, "time")
     released, closed = held_interval(waves, vdd)
-    drops = [droop(time, signal(waves, held_gate(pixel, side)), released, closed) for pixel, side in SIDES]
-    lowest = min(signal(waves, held_gate(pixel, side))[(time >= released) & (time <= closed)].min() for pixel, side in SIDES)
+    gates = [signal(waves, held_gate(pixel, side)) for pixel, side in SIDES]
+    drops = [droop(time, gate, released, closed) for gate in gates]
+    inside = (time >= released) & (time <= closed)
+    lowest = min(gate[inside].min() for gate in gates)
     return {"droop_mv": max(drops) * 1e3, "pug_margin_mv": (lowest - (vdd - 0.3)) * 1e3, "held_ns": (closed - released) * 1e9}
 
 
