@@ -33,8 +33,9 @@ Rholdoff holdoff_pin holdoff 50
 
 * SEQUENCER AND ROW
 Xtrigger trig window trig_early vdd 0 trigger
-Xsequencer trig_early open window holdoff pd pre_n rel off vdd 0 sequencer
+Xsequencer trig_early open window holdoff holdoff kick pd pre_n rel off vdd 0 sequencer
 Ctrig_early trig_early 0 15f
+Ckick kick 0 60f
 Cpd pd 0 60f
 Cpre_n pre_n 0 60f
 Crel rel 0 60f
@@ -42,14 +43,14 @@ Coff off 0 60f
 
 * PIXELS
 * Each anode carries the SPAD's 150 fF junction to its cathode, an AC ground. No photon arrives.
-Xpixel0 anode_a0 anode_b0 pd pre_n rel off hit0 vdd 0 pixel
-Xpixel1 anode_a1 anode_b1 pd pre_n rel off hit1 vdd 0 pixel
-Xpixel2 anode_a2 anode_b2 pd pre_n rel off hit2 vdd 0 pixel
-Xpixel3 anode_a3 anode_b3 pd pre_n rel off hit3 vdd 0 pixel
-Xpixel4 anode_a4 anode_b4 pd pre_n rel off hit4 vdd 0 pixel
-Xpixel5 anode_a5 anode_b5 pd pre_n rel off hit5 vdd 0 pixel
-Xpixel6 anode_a6 anode_b6 pd pre_n rel off hit6 vdd 0 pixel
-Xpixel7 anode_a7 anode_b7 pd pre_n rel off hit7 vdd 0 pixel
+Xpixel0 anode_a0 anode_b0 kick pd pre_n rel off hit0 vdd 0 pixel
+Xpixel1 anode_a1 anode_b1 kick pd pre_n rel off hit1 vdd 0 pixel
+Xpixel2 anode_a2 anode_b2 kick pd pre_n rel off hit2 vdd 0 pixel
+Xpixel3 anode_a3 anode_b3 kick pd pre_n rel off hit3 vdd 0 pixel
+Xpixel4 anode_a4 anode_b4 kick pd pre_n rel off hit4 vdd 0 pixel
+Xpixel5 anode_a5 anode_b5 kick pd pre_n rel off hit5 vdd 0 pixel
+Xpixel6 anode_a6 anode_b6 kick pd pre_n rel off hit6 vdd 0 pixel
+Xpixel7 anode_a7 anode_b7 kick pd pre_n rel off hit7 vdd 0 pixel
 Ca0 anode_a0 0 150f
 Cb0 anode_b0 0 150f
 Ca1 anode_a1 0 150f

@@ -36,9 +36,10 @@ Ibias vdd ibias 10u
 Xtrigger trig window trig_early vdd 0 trigger
 Xdelay trig_early ibias 0 0 0 0 vdd 0 open vdd 0 delay_line
 Xbias ibias window_bias holdoff_bias vdd 0 bias
-Xwindow open 0 window_bias window vdd 0 monostable timing=12
-Xholdoff out trig_early holdoff_bias holdoff vdd 0 monostable timing=7.4
-Xsequencer trig_early open window holdoff pd pre_n rel off vdd 0 sequencer
+Xwindow open 0 window_bias window window_prearm vdd 0 monostable timing=12
+Xholdoff out trig_early holdoff_bias holdoff prearm vdd 0 monostable timing=7.4
+Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd 0 sequencer
+Ckick kick 0 60f
 Cpd pd 0 60f
 Cpre_n pre_n 0 60f
 Crel rel 0 60f
@@ -46,14 +47,14 @@ Coff off 0 60f
 Ctrig_early trig_early 0 15f
 
 * GROUP OF EIGHT AND TREE
-Xpixel0 anode_a0 anode_b0 pd pre_n rel off hit0 vdd 0 pixel
-Xpixel1 anode_a1 anode_b1 pd pre_n rel off hit1 vdd 0 pixel
-Xpixel2 anode_a2 anode_b2 pd pre_n rel off hit2 vdd 0 pixel
-Xpixel3 anode_a3 anode_b3 pd pre_n rel off hit3 vdd 0 pixel
-Xpixel4 anode_a4 anode_b4 pd pre_n rel off hit4 vdd 0 pixel
-Xpixel5 anode_a5 anode_b5 pd pre_n rel off hit5 vdd 0 pixel
-Xpixel6 anode_a6 anode_b6 pd pre_n rel off hit6 vdd 0 pixel
-Xpixel7 anode_a7 anode_b7 pd pre_n rel off hit7 vdd 0 pixel
+Xpixel0 anode_a0 anode_b0 kick pd pre_n rel off hit0 vdd 0 pixel
+Xpixel1 anode_a1 anode_b1 kick pd pre_n rel off hit1 vdd 0 pixel
+Xpixel2 anode_a2 anode_b2 kick pd pre_n rel off hit2 vdd 0 pixel
+Xpixel3 anode_a3 anode_b3 kick pd pre_n rel off hit3 vdd 0 pixel
+Xpixel4 anode_a4 anode_b4 kick pd pre_n rel off hit4 vdd 0 pixel
+Xpixel5 anode_a5 anode_b5 kick pd pre_n rel off hit5 vdd 0 pixel
+Xpixel6 anode_a6 anode_b6 kick pd pre_n rel off hit6 vdd 0 pixel
+Xpixel7 anode_a7 anode_b7 kick pd pre_n rel off hit7 vdd 0 pixel
 Xtree hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7 out vdd 0 tree
 Cout out 0 50f
 

@@ -8,26 +8,27 @@ Xdelay trig_early ibias code0 code1 code2 code3 code4 half open vdd vss delay_li
 
 * WINDOW AND HOLD-OFF
 Xbias ibias window_bias holdoff_bias vdd vss bias
-Xwindow open vss window_bias window vdd vss monostable timing=12
-Xholdoff out trig_early holdoff_bias holdoff vdd vss monostable timing=7.4
+Xwindow open vss window_bias window window_prearm vdd vss monostable timing=12
+Xholdoff out trig_early holdoff_bias holdoff prearm vdd vss monostable timing=7.4
 
 * SEQUENCER AND ROW WIRES
-Xsequencer trig_early open window holdoff pd pre_n rel off vdd vss sequencer
-Cpd pd vss 60f $ 400 um along the row
+Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd vss sequencer
+Ckick kick vss 60f $ 400 um along the row
+Cpd pd vss 60f
 Cpre_n pre_n vss 60f
 Crel rel vss 60f
 Coff off vss 60f
 Ctrig_early trig_early vss 15f $ 100 um from the input to the delay line and sequencer
 
 * PIXELS AND TREE
-Xpixel0 anode_a0 anode_b0 pd pre_n rel off hit0 vdd vss pixel
-Xpixel1 anode_a1 anode_b1 pd pre_n rel off hit1 vdd vss pixel
-Xpixel2 anode_a2 anode_b2 pd pre_n rel off hit2 vdd vss pixel
-Xpixel3 anode_a3 anode_b3 pd pre_n rel off hit3 vdd vss pixel
-Xpixel4 anode_a4 anode_b4 pd pre_n rel off hit4 vdd vss pixel
-Xpixel5 anode_a5 anode_b5 pd pre_n rel off hit5 vdd vss pixel
-Xpixel6 anode_a6 anode_b6 pd pre_n rel off hit6 vdd vss pixel
-Xpixel7 anode_a7 anode_b7 pd pre_n rel off hit7 vdd vss pixel
+Xpixel0 anode_a0 anode_b0 kick pd pre_n rel off hit0 vdd vss pixel
+Xpixel1 anode_a1 anode_b1 kick pd pre_n rel off hit1 vdd vss pixel
+Xpixel2 anode_a2 anode_b2 kick pd pre_n rel off hit2 vdd vss pixel
+Xpixel3 anode_a3 anode_b3 kick pd pre_n rel off hit3 vdd vss pixel
+Xpixel4 anode_a4 anode_b4 kick pd pre_n rel off hit4 vdd vss pixel
+Xpixel5 anode_a5 anode_b5 kick pd pre_n rel off hit5 vdd vss pixel
+Xpixel6 anode_a6 anode_b6 kick pd pre_n rel off hit6 vdd vss pixel
+Xpixel7 anode_a7 anode_b7 kick pd pre_n rel off hit7 vdd vss pixel
 Xtree hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7 out vdd vss tree
 
 * TRIM

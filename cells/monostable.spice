@@ -1,6 +1,6 @@
 .include gates.spice
 
-.subckt monostable in clear ibias out vdd vss timing=12
+.subckt monostable in clear ibias out prearm vdd vss timing=12
 * ramp capacitor and charge current from the time in ns at tt, fitted at 7.4 and 12 ns
 .param cap_w={0.6 + 0.435*(timing - 7.4)}
 .param charge_w={6*(1.527 - 0.00674*(timing - 7.4))}
@@ -44,4 +44,5 @@ Xidle q idle vdd vss inv wn=0.84 wp=0.84
 * OUTPUT BUFFER
 Xb1 q qn vdd vss inv wn=0.84 wp=1.68
 Xb2 qn out vdd vss inv wn=2.52 wp=5.04
+Xprearm qn prearm vdd vss inv $ first cut: no second trip yet
 .ends monostable

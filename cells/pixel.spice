@@ -1,10 +1,10 @@
 .include driver.spice
 .include sense.spice
 
-.subckt pixel anode_a anode_b pd pre_n rel off hit vdd vss
+.subckt pixel anode_a anode_b kick pd pre_n rel off hit vdd vss
 * DRIVERS
-Xdriver_a anode_a pd pre_n rel vdd vss driver
-Xdriver_b anode_b pd pre_n rel vdd vss driver
+Xdriver_a anode_a kick pd pre_n rel vdd vss driver
+Xdriver_b anode_b kick pd pre_n rel vdd vss driver
 
 * SENSES
 Xsense_a anode_a s_a vdd vss sense
@@ -42,6 +42,7 @@ Canode_b anode_b vss 1.5f
 Cs_a s_a vss 1.8f
 Cs_b s_b vss 1.8f
 Chit hit vss 0.75f
+Ckick kick vss 3f
 Cpd pd vss 3f
 Cpre_n pre_n vss 3f
 Crel rel vss 3f

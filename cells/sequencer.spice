@@ -2,7 +2,7 @@
 .include driver.spice
 .include sense.spice
 
-.subckt sequencer trig_early open window holdoff pd pre_n rel off vdd vss
+.subckt sequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd vss
 * REQUEST
 * req_n = not(trig_early or window and not holdoff), one gate from either input
 Xhold_n holdoff hold_n vdd vss inv wn=1.68 wp=2.52 $ starts a re-arm
@@ -32,6 +32,7 @@ XMp_late stack_b pre_late stack_a vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0
 XMp_open pd_n open stack_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
 XMp_ready pd_n ready stack_b vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
 Xpd pd_n pd vdd vss inv wn=4.2 wp=10.5 $ about 150 fF of pull-down gates and row wire, 10-90% well under 100 ps
+Xkick pd_n kick vdd vss inv wn=4.2 wp=10.5 $ first cut: kick follows pd until the replica ends it
 
 * PRECHARGE SEEN
 * An early open waits here until the pull-up gates are precharged, which sets the dead time at the opening for the
@@ -81,7 +82,7 @@ Xlate2 late1 pre_late vdd vss inv wn=0.84 wp=0.84 l=0.3
 * REPLICA
 * A driver on the far end of pd, loaded like an anode, releases pre_n and off for the whole row. Its sense has
 * the pixels' precharge pull-up.
-Xreplica replica pd pre_n rel vdd vss driver
+Xreplica replica kick pd pre_n rel vdd vss driver
 XCreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ 150 fF with its perimeter, the SPAD junction
 Xreplica_sense replica replica_s vdd vss sense
 XMboost replica_boost replica vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
