@@ -10,8 +10,9 @@ Vref ref_source 0 PULSE(0 {vdd} {tfirst + 1n} 100p 100p {twidth} {period})
 Rref ref_source ref 50
 
 * BIAS AND CONTROL
+* rst_n is held low until 20 ns after the supply has settled, as a power-on reset would
 Ibias vdd ibias 10u
-Vrst rst_source 0 PWL(0 0 2n 0 2.1n {vdd})
+Vrst rst_source 0 PWL(0 0 25n 0 25.1n {vdd})
 Rrst rst_source rst_n 50
 Vcal cal_source 0 0
 Rcal cal_source cal 50
