@@ -3,8 +3,10 @@ CONFIG := signoff/meagate.toml
 PYTHON ?= python3
 B ?= edge
 C ?= tt
+CROSSED := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_passives ff_hot_high_passives
+CROSSED_BENCHES := edge deadtime pixel_mc top trim
 
-.PHONY: all build sim test pytest signoff bench pending clean
+.PHONY: all build sim test pytest signoff bench pending crossed clean
 
 all: build
 
@@ -37,6 +39,15 @@ signoff: build
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# RECORDS OUTSIDE CI
+crossed: build
+	mkdir -p build/crossed
+	for corner in $(CROSSED); do \
+		signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 2 --out build/crossed/$$corner \
+			> build/crossed/$$corner.log 2>&1 || echo "signoff sim failed at $$corner" >> build/crossed/$$corner.log; \
+	done
+	$(PYTHON) crossed/report.py build/crossed > doc/crossed_corners.md
 
 clean:
 	rm -rf build

@@ -1,39 +1,59 @@
-* meagate dead time: open, hold-off close, re-arm and window close, then re-arms cut short by the window's end
+* meagate dead time: openings at codes 31 and 0 with short and long triggers, hold-off close, re-arm, close, short re-arms
 .include ../cells/trigger.spice
+.include ../cells/delay_line.spice
 .param mc_mm_switch=1
 
-* SUPPLY
+* SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
+Ibias vdd ibias 10u
 
-* TRIGGER AND OPENING EDGE
-* open stands in for the delay line, 1 ns after trig and back low once trig_early has fallen.
-Vtrig trig_pin 0 PWL(0 0 1n 0 1.1n {vdd} 5n {vdd} 5.1n 0)
+* TRIGGER AND CODE
+* Four openings through the delay line: code 31 with a 0.5 ns trigger at 2 ns, code 0 with a 20 ns trigger at 20 ns,
+* code 0 with a 0.5 ns trigger at 42 ns and code 31 with a 20 ns trigger at 60 ns.
+Vtrig trig_pin 0 PWL(0 0 2n 0 2.1n {vdd} 2.6n {vdd} 2.7n 0
++ 20n 0 20.1n {vdd} 40.1n {vdd} 40.2n 0
++ 42n 0 42.1n {vdd} 42.6n {vdd} 42.7n 0
++ 60n 0 60.1n {vdd} 80.1n {vdd} 80.2n 0)
 Rtrig trig_pin trig 50
-Vopen open_pin 0 PWL(0 0 2n 0 2.1n {vdd} 5.5n {vdd} 5.6n 0)
-Ropen open_pin open 50
+Vcode code_pin 0 PWL(0 {vdd} 18n {vdd} 18.1n 0 58n 0 58.1n {vdd})
+Rcode code_pin code 50
 
-* WINDOW AND HOLD-OFF
-* Both start high, which clears the trigger's latch and holds arm low from the operating point.
-* One period opens at 2 ns, closes on a hold-off at 5 ns, re-arms at 12.9 ns and closes at 14.35 ns.
-* From 20 ns the hold-off ends 1 ns, 500, 200, 100 and 50 ps before the window, one re-arm every 5 ns.
-Vwindow window_pin 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0 2.3n 0 2.4n {vdd} 14.3n {vdd} 14.4n 0
-+ 20.5n 0 20.6n {vdd} 23n {vdd} 23.1n 0
-+ 25.5n 0 25.6n {vdd} 27.5n {vdd} 27.6n 0
-+ 30.5n 0 30.6n {vdd} 32.2n {vdd} 32.3n 0
-+ 35.5n 0 35.6n {vdd} 37.1n {vdd} 37.2n 0
-+ 40.5n 0 40.6n {vdd} 42.05n {vdd} 42.15n 0)
+* WINDOW, HOLD-OFF AND PRE-ARM
+* The window opens 2.5 ns after each trigger, after the slowest opening, and lasts 12 ns. The first period closes on
+* a hold-off at 6 ns, pre-arms 1 ns before the hold-off's end at 13.4 ns, re-arms and closes at 16.5 ns.
+* From 82 ns the hold-off ends 1 ns, 500, 200, 100 and 50 ps before the window, one re-arm every 5 ns.
+Vwindow window_pin 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0
++ 4.5n 0 4.6n {vdd} 16.5n {vdd} 16.6n 0
++ 22.5n 0 22.6n {vdd} 34.5n {vdd} 34.6n 0
++ 44.5n 0 44.6n {vdd} 56.5n {vdd} 56.6n 0
++ 62.5n 0 62.6n {vdd} 74.5n {vdd} 74.6n 0
++ 82.5n 0 82.6n {vdd} 85n {vdd} 85.1n 0
++ 87.5n 0 87.6n {vdd} 89.5n {vdd} 89.6n 0
++ 92.5n 0 92.6n {vdd} 94.2n {vdd} 94.3n 0
++ 97.5n 0 97.6n {vdd} 99.1n {vdd} 99.2n 0
++ 102.5n 0 102.6n {vdd} 104.05n {vdd} 104.15n 0)
 Rwindow window_pin window 50
-Vholdoff holdoff_pin 0 PWL(0 {vdd} 0.8n {vdd} 0.9n 0 5n 0 5.1n {vdd} 12.9n {vdd} 13n 0
-+ 20n 0 20.1n {vdd} 22n {vdd} 22.1n 0
-+ 25n 0 25.1n {vdd} 27n {vdd} 27.1n 0
-+ 30n 0 30.1n {vdd} 32n {vdd} 32.1n 0
-+ 35n 0 35.1n {vdd} 37n {vdd} 37.1n 0
-+ 40n 0 40.1n {vdd} 42n {vdd} 42.1n 0)
+Vholdoff holdoff_pin 0 PWL(0 {vdd} 0.8n {vdd} 0.9n 0
++ 6n 0 6.1n {vdd} 13.4n {vdd} 13.5n 0
++ 82n 0 82.1n {vdd} 84n {vdd} 84.1n 0
++ 87n 0 87.1n {vdd} 89n {vdd} 89.1n 0
++ 92n 0 92.1n {vdd} 94n {vdd} 94.1n 0
++ 97n 0 97.1n {vdd} 99n {vdd} 99.1n 0
++ 102n 0 102.1n {vdd} 104n {vdd} 104.1n 0)
 Rholdoff holdoff_pin holdoff 50
+Vprearm prearm_pin 0 PWL(0 0
++ 12.4n 0 12.5n {vdd} 13.4n {vdd} 13.5n 0
++ 83n 0 83.1n {vdd} 84n {vdd} 84.1n 0
++ 88n 0 88.1n {vdd} 89n {vdd} 89.1n 0
++ 93n 0 93.1n {vdd} 94n {vdd} 94.1n 0
++ 98n 0 98.1n {vdd} 99n {vdd} 99.1n 0
++ 103n 0 103.1n {vdd} 104n {vdd} 104.1n 0)
+Rprearm prearm_pin prearm 50
 
-* SEQUENCER AND ROW
+* OPENING PATH, SEQUENCER AND ROW
 Xtrigger trig window trig_early vdd 0 trigger
-Xsequencer trig_early open window holdoff holdoff kick pd pre_n rel off vdd 0 sequencer
+Xdelay trig_early ibias code code code code code 0 open vdd 0 delay_line
+Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd 0 sequencer
 Ctrig_early trig_early 0 15f
 Ckick kick 0 60f
 Cpd pd 0 60f
@@ -78,7 +98,7 @@ Chit7 hit7 0 5f
 
 .control
 set num_threads=1
-save v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(pd) v(pre_n) v(rel) v(off)
+save v(trig) v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a.pug) v(xpixel0.xdriver_b.pug) v(xpixel1.xdriver_a.pug) v(xpixel1.xdriver_b.pug)
 + v(xpixel2.xdriver_a.pug) v(xpixel2.xdriver_b.pug) v(xpixel3.xdriver_a.pug) v(xpixel3.xdriver_b.pug)
 + v(xpixel4.xdriver_a.pug) v(xpixel4.xdriver_b.pug) v(xpixel5.xdriver_a.pug) v(xpixel5.xdriver_b.pug)
@@ -87,10 +107,10 @@ save v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(pd) v(pre_n) v(rel) 
 + v(anode_a4) v(anode_b4) v(anode_a5) v(anode_b5) v(anode_a6) v(anode_b6) v(anode_a7) v(anode_b7)
 + v(xpixel0.s_a) v(xpixel0.s_b) v(xpixel1.s_a) v(xpixel1.s_b) v(xpixel2.s_a) v(xpixel2.s_b) v(xpixel3.s_a) v(xpixel3.s_b)
 + v(xpixel4.s_a) v(xpixel4.s_b) v(xpixel5.s_a) v(xpixel5.s_b) v(xpixel6.s_a) v(xpixel6.s_b) v(xpixel7.s_a) v(xpixel7.s_b)
-tran 2p 45n
+tran 10p 107n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata deadtime.txt v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(pd) v(pre_n) v(rel) v(off)
+wrdata deadtime.txt v(trig) v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a.pug) v(xpixel0.xdriver_b.pug) v(xpixel1.xdriver_a.pug) v(xpixel1.xdriver_b.pug)
 + v(xpixel2.xdriver_a.pug) v(xpixel2.xdriver_b.pug) v(xpixel3.xdriver_a.pug) v(xpixel3.xdriver_b.pug)
 + v(xpixel4.xdriver_a.pug) v(xpixel4.xdriver_b.pug) v(xpixel5.xdriver_a.pug) v(xpixel5.xdriver_b.pug)

@@ -10,7 +10,8 @@ OFF_LEVEL = 0.3
 DRIVERS = [f"v(xpixel{pixel}.xdriver_{side}.pug)" for pixel in range(8) for side in "ab"]
 ANODES = [f"v(anode_{side}{pixel})" for pixel in range(8) for side in "ab"]
 SENSES = [f"v(xpixel{pixel}.s_{side})" for pixel in range(8) for side in "ab"]
-TRANSITIONS = ["open", "holdoff_close", "rearm", "close"]
+TRANSITIONS = ["open_31_short", "holdoff_close", "rearm", "close", "open_0_long", "close_0_long",
+               "open_0_short", "close_0_short", "open_31_long", "close_31_long"]
 
 
 def last_crossing_before(time, value, level, edge, moment):
@@ -38,18 +39,22 @@ def both_off(time, pd, pug, vdd, moment, rising):
     return -(moment - start) if start is not None else -(moment - time[0])
 
 
+def pull_down(waves):
+    """Gate of the pull-down as one signal: the strong device on kick and the keeper on pd both count."""
+    return np.maximum(waveform.signal(waves, "v(kick)"), waveform.signal(waves, "v(pd)"))
+
+
 def dead_times(waves, vdd):
-    """{transition: shortest both-off interval over the drivers} for every edge of pd, in time order."""
+    """[(moment, rising, shortest both-off interval over the drivers)] for every edge of the pull-down, in time order."""
     time = waveform.signal(waves, "time")
-    pd = waveform.signal(waves, "v(pd)")
+    pd = pull_down(waves)
     pugs = [waveform.signal(waves, name) for name in DRIVERS]
     edges = sorted([(t, True) for t in waveform.crossings(time, pd, OFF_LEVEL, "rise")]
                    + [(t, False) for t in waveform.crossings(time, pd, OFF_LEVEL, "fall")])
-    if len(edges) < len(TRANSITIONS):
-        raise WaveformError(f"pd has {len(edges)} edges, fewer than the {len(TRANSITIONS)} of one period")
-    expected = [True, False, True, False]
-    if [rising for _, rising in edges[:4]] != expected:
-        raise WaveformError("pd does not rise, fall, rise and fall in its first period")
+    if len(edges) < 4:
+        raise WaveformError(f"the pull-down has {len(edges)} edges, fewer than the 4 of one period")
+    if any(rising != (index % 2 == 0) for index, (_, rising) in enumerate(edges)):
+        raise WaveformError("the pull-down does not alternate between rising and falling edges")
     return [(moment, rising, min(both_off(time, pd, pug, vdd, moment, rising) for pug in pugs))
             for moment, rising in edges]
 
@@ -111,6 +116,8 @@ def main():
     vdd = waveform.supply()
     waves = waveform.read(waveform.run_folder() / FILE)
     edges = dead_times(waves, vdd)
+    if len(edges) < len(TRANSITIONS):
+        raise WaveformError(f"the pull-down has {len(edges)} edges, fewer than the {len(TRANSITIONS)} of the bench")
     overlap = longest_overlap(waves, vdd)
     off_after_anode, off_after_sense = off_timing(waves, vdd, edges[0][0])
 

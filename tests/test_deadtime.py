@@ -14,8 +14,12 @@ PS = 1e-12
 NS = 1e-9
 EDGE = 20 * PS
 
-# pd rises (open), falls (hold-off close), rises (re-arm) and falls (window close)
-PD_EDGES = [2 * NS, 5 * NS, 13 * NS, 14.5 * NS]
+END = 50 * NS
+KICK_HIGH = 1 * NS
+
+# pd rises (open), falls (hold-off close), rises (re-arm) and falls (window close), then three more openings and closes
+PD_EDGES = [2 * NS, 5 * NS, 13 * NS, 14.5 * NS, 20 * NS, 25 * NS, 30 * NS, 35 * NS, 40 * NS, 45 * NS]
+REST = [300 * PS] * 6
 
 
 def ramp_points(edges, low, high, start_high=False):
@@ -26,7 +30,7 @@ def ramp_points(edges, low, high, start_high=False):
         points.append((moment - EDGE / 2, high if level else low))
         level = not level
         points.append((moment + EDGE / 2, high if level else low))
-    points.append((20 * NS, high if level else low))
+    points.append((END, high if level else low))
     return points
 
 
@@ -38,16 +42,23 @@ def crossing(edge_centre, level, rising, low=0.0, high=VDD):
     return edge_centre - EDGE / 2 + fraction * EDGE
 
 
-def waves_for(pug_edges, pre_n_edges=None, rel_edges=None):
-    """A bench table: pd on PD_EDGES, one pug per driver with its own edges (rise, fall, rise, fall)."""
-    breaks = sorted({p for e in [PD_EDGES, *pug_edges] for m in e for p in (m - EDGE / 2, m + EDGE / 2)})
-    time = np.unique(np.round(np.union1d(np.arange(0, 20 * NS, 5 * PS), breaks), 16))
+def kick_edges(lead=0.0):
+    """kick rises lead before each rise of pd and falls KICK_HIGH after it."""
+    return [edge for rise in PD_EDGES[::2] for edge in (rise - lead, rise + KICK_HIGH)]
+
+
+def waves_for(pug_edges, pre_n_edges=None, rel_edges=None, kick_lead=0.0):
+    """A bench table: pd on PD_EDGES, kick from each rise of pd, one pug per driver with its own edges."""
+    kick = kick_edges(kick_lead)
+    breaks = sorted({p for e in [PD_EDGES, kick, *pug_edges] for m in e for p in (m - EDGE / 2, m + EDGE / 2)})
+    time = np.unique(np.round(np.union1d(np.arange(0, END, 5 * PS), breaks), 16))
     waves = {"time": time}
 
     def draw(points):
         return np.interp(time, [p[0] for p in points], [p[1] for p in points])
 
     waves["v(pd)"] = draw(ramp_points(PD_EDGES, 0.0, VDD))
+    waves["v(kick)"] = draw(ramp_points(kick, 0.0, VDD))
     for name, edges in zip(deadtime.DRIVERS, pug_edges):
         waves[name] = draw(ramp_points(edges, 0.0, VDD))
     waves["v(pre_n)"] = draw(ramp_points(pre_n_edges or [1 * NS, 3 * NS], 0.0, VDD, start_high=True))
@@ -86,21 +97,29 @@ def run_main(folder, monkeypatch):
 # KNOWN ANSWERS
 
 def test_each_transition_gives_its_own_dead_time():
-    dead = [300 * PS, 120 * PS, 80 * PS, 150 * PS]
+    dead = [300 * PS, 120 * PS, 80 * PS, 150 * PS] + REST
     waves = waves_for([pug_edges_with(dead)] * 16)
     found = [value for _, _, value in deadtime.dead_times(waves, VDD)]
     assert found == pytest.approx(dead, abs=0.5 * PS)
 
 
+def test_kick_ahead_of_pd_sets_the_opening():
+    dead = [300 * PS, 120 * PS, 80 * PS, 150 * PS] + REST
+    waves = waves_for([pug_edges_with(dead)] * 16, kick_lead=40 * PS)
+    found = [value for _, _, value in deadtime.dead_times(waves, VDD)]
+    assert found[0] == pytest.approx(260 * PS, abs=0.5 * PS)
+    assert found[1] == pytest.approx(120 * PS, abs=0.5 * PS)
+
+
 def test_pull_up_still_on_gives_negative_dead_time():
-    dead = [-40 * PS, 120 * PS, 80 * PS, 150 * PS]
+    dead = [-40 * PS, 120 * PS, 80 * PS, 150 * PS] + REST
     waves = waves_for([pug_edges_with(dead)] * 16)
     found = [value for _, _, value in deadtime.dead_times(waves, VDD)]
     assert found[0] == pytest.approx(-40 * PS, abs=0.5 * PS)
 
 
 def test_pull_up_on_early_at_close_gives_negative_dead_time():
-    dead = [300 * PS, -60 * PS, 80 * PS, 150 * PS]
+    dead = [300 * PS, -60 * PS, 80 * PS, 150 * PS] + REST
     waves = waves_for([pug_edges_with(dead)] * 16)
     found = [value for _, _, value in deadtime.dead_times(waves, VDD)]
     assert found[1] == pytest.approx(-60 * PS, abs=0.5 * PS)
@@ -108,8 +127,8 @@ def test_pull_up_on_early_at_close_gives_negative_dead_time():
 
 @pytest.mark.parametrize("short_driver", [0, 15])
 def test_shortest_driver_is_picked_in_either_place(short_driver):
-    normal = pug_edges_with([300 * PS, 120 * PS, 80 * PS, 150 * PS])
-    short = pug_edges_with([300 * PS, 45 * PS, 80 * PS, 150 * PS])
+    normal = pug_edges_with([300 * PS, 120 * PS, 80 * PS, 150 * PS] + REST)
+    short = pug_edges_with([300 * PS, 45 * PS, 80 * PS, 150 * PS] + REST)
     edges = [short if index == short_driver else normal for index in range(16)]
     found = [value for _, _, value in deadtime.dead_times(waves_for(edges), VDD)]
     assert found[1] == pytest.approx(45 * PS, abs=0.5 * PS)
@@ -118,7 +137,7 @@ def test_shortest_driver_is_picked_in_either_place(short_driver):
 
 @pytest.mark.parametrize("first, second", [(200 * PS, 90 * PS), (90 * PS, 200 * PS)])
 def test_report_takes_shortest_transition(tmp_path, monkeypatch, first, second):
-    edges = pug_edges_with([300 * PS, first, second, 150 * PS])
+    edges = pug_edges_with([300 * PS, first, second, 150 * PS] + REST)
     (tmp_path / deadtime.FILE).write_text(table_text(add_row_signals(waves_for([edges] * 16))))
     figures = run_main(tmp_path, monkeypatch)
     assert float(figures["dead_ps"]) == pytest.approx(90, abs=0.5)
@@ -130,7 +149,7 @@ def test_report_takes_shortest_transition(tmp_path, monkeypatch, first, second):
 def test_longest_overlap_of_precharge_and_release(widths):
     # rel is high from 7.9 ns on, and pre_n dips twice below vdd - 0.3 V while it is
     pre_n_edges = [1 * NS, 3 * NS, 8 * NS, 8 * NS + widths[0], 10 * NS, 10 * NS + widths[1]]
-    waves = waves_for([pug_edges_with([300 * PS] * 4)] * 16, pre_n_edges, [0.8 * NS, 7.9 * NS])
+    waves = waves_for([pug_edges_with([300 * PS] * 10)] * 16, pre_n_edges, [0.8 * NS, 7.9 * NS])
     both_on = [crossing(pre_n_edges[i + 1], VDD - 0.3, True) - crossing(pre_n_edges[i], VDD - 0.3, False)
                for i in (2, 4)]
     assert max(both_on) == pytest.approx(150 * PS + 13.3 * PS, abs=0.1 * PS)
@@ -138,7 +157,7 @@ def test_longest_overlap_of_precharge_and_release(widths):
 
 
 def test_no_overlap_gives_zero():
-    waves = waves_for([pug_edges_with([300 * PS] * 4)] * 16)
+    waves = waves_for([pug_edges_with([300 * PS] * 10)] * 16)
     assert deadtime.longest_overlap(waves, VDD) == 0.0
 
 
@@ -150,36 +169,36 @@ def add_row_signals(waves):
     off falls 410 ps after the anodes; the hold-off ends at 12.5 ns and the anodes fall again 700 ps later.
     """
     time = waves["time"]
-    waves["v(off)"] = np.interp(time, [0, 2.6 * NS, 2.62 * NS, 20 * NS], [VDD, VDD, 0, 0])
-    waves["v(xsequencer.req)"] = np.interp(time, [0, 1.2 * NS, 1.3 * NS, 5.2 * NS, 5.3 * NS, 20 * NS], [0, 0, VDD, VDD, 0, 0])
-    waves["v(holdoff)"] = np.interp(time, [0, 4.9 * NS, 5.1 * NS, 12.4 * NS, 12.6 * NS, 20 * NS], [0, 0, VDD, VDD, 0, 0])
+    waves["v(off)"] = np.interp(time, [0, 2.6 * NS, 2.62 * NS, END], [VDD, VDD, 0, 0])
+    waves["v(xsequencer.req)"] = np.interp(time, [0, 1.2 * NS, 1.3 * NS, 5.2 * NS, 5.3 * NS, END], [0, 0, VDD, VDD, 0, 0])
+    waves["v(holdoff)"] = np.interp(time, [0, 4.9 * NS, 5.1 * NS, 12.4 * NS, 12.6 * NS, END], [0, 0, VDD, VDD, 0, 0])
     for name in deadtime.ANODES:
-        waves[name] = np.interp(time, [0, 2.1 * NS, 2.3 * NS, 8 * NS, 9 * NS, 13.1 * NS, 13.3 * NS, 20 * NS],
+        waves[name] = np.interp(time, [0, 2.1 * NS, 2.3 * NS, 8 * NS, 9 * NS, 13.1 * NS, 13.3 * NS, END],
                                 [VDD, VDD, 0, 0, VDD, VDD, 0, 0])
     for name in deadtime.SENSES:
-        waves[name] = np.interp(time, [0, 2.3 * NS, 2.5 * NS, 20 * NS], [0, 0, VDD, VDD])
+        waves[name] = np.interp(time, [0, 2.3 * NS, 2.5 * NS, END], [0, 0, VDD, VDD])
     return waves
 
 
 def test_off_timing_known():
-    waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 4)] * 16))
+    waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 10)] * 16))
     after_anode, after_sense = deadtime.off_timing(waves, VDD, 1.9 * NS)
     assert after_anode == pytest.approx(2.61 * NS - 2.2 * NS, abs=1 * PS)
     assert after_sense == pytest.approx(2.61 * NS - 2.48 * NS, abs=1 * PS)
 
 
 def test_rearm_latency_known():
-    waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 4)] * 16))
+    waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 10)] * 16))
     late = deadtime.ANODES[9]
-    waves[late] = np.interp(waves["time"], [0, 2.1 * NS, 2.3 * NS, 8 * NS, 9 * NS, 13.3 * NS, 13.5 * NS, 20 * NS],
+    waves[late] = np.interp(waves["time"], [0, 2.1 * NS, 2.3 * NS, 8 * NS, 9 * NS, 13.3 * NS, 13.5 * NS, END],
                             [VDD, VDD, 0, 0, VDD, VDD, 0, 0])
     assert deadtime.rearm_latency(waves, VDD) == pytest.approx(13.4 * NS - 12.5 * NS, abs=1 * PS)
 
 
 @pytest.mark.parametrize("dip, expected", [(False, 0), (True, 1)])
 def test_handover_dip_is_counted(dip, expected):
-    waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 4)] * 16))
-    points = [0, 1.2 * NS, 1.3 * NS, 2.7 * NS, 2.75 * NS, 2.8 * NS, 5.2 * NS, 5.3 * NS, 20 * NS]
+    waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 10)] * 16))
+    points = [0, 1.2 * NS, 1.3 * NS, 2.7 * NS, 2.75 * NS, 2.8 * NS, 5.2 * NS, 5.3 * NS, END]
     values = [0, 0, VDD, VDD, 0.4 if dip else VDD, VDD, VDD, 0, 0]
     waves["v(xsequencer.req)"] = np.interp(waves["time"], points, values)
     assert deadtime.handover_dips(waves, VDD) == expected
@@ -197,17 +216,34 @@ def test_garbled_file_fails(tmp_path, monkeypatch):
 
 
 def test_missing_driver_fails():
-    waves = waves_for([pug_edges_with([300 * PS] * 4)] * 16)
+    waves = waves_for([pug_edges_with([300 * PS] * 10)] * 16)
     del waves[deadtime.DRIVERS[7]]
     with pytest.raises(WaveformError):
         deadtime.dead_times(waves, VDD)
 
 
 def test_pd_without_a_full_period_fails():
-    waves = waves_for([pug_edges_with([300 * PS] * 4)] * 16)
-    waves["v(pd)"] = np.where(waves["time"] > 3 * NS, 0.0, waves["v(pd)"])
+    waves = waves_for([pug_edges_with([300 * PS] * 10)] * 16)
+    for name in ("v(pd)", "v(kick)"):
+        waves[name] = np.where(waves["time"] > 3 * NS, 0.0, waves[name])
     with pytest.raises(WaveformError):
         deadtime.dead_times(waves, VDD)
+
+
+def test_missing_kick_fails():
+    waves = waves_for([pug_edges_with([300 * PS] * 10)] * 16)
+    del waves["v(kick)"]
+    with pytest.raises(WaveformError):
+        deadtime.dead_times(waves, VDD)
+
+
+def test_report_with_too_few_openings_fails(tmp_path, monkeypatch):
+    waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 10)] * 16))
+    for name in ("v(pd)", "v(kick)"):
+        waves[name] = np.where(waves["time"] > 16 * NS, 0.0, waves[name])
+    (tmp_path / deadtime.FILE).write_text(table_text(waves))
+    with pytest.raises(WaveformError):
+        run_main(tmp_path, monkeypatch)
 
 
 def test_missing_supply_fails(tmp_path, monkeypatch):
