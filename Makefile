@@ -1,19 +1,25 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/meagate.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 B ?= edge
 C ?= tt
 
-.PHONY: all build sim test pytest signoff bench pending clean
+.PHONY: all build layout sim test pytest signoff bench pending clean
 
 all: build
 
 # LOGIC
-build: build/rtl/trim_sar.vvp
+build: build/rtl/trim_sar.vvp layout
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/pixel.py
 
 # MAIN JOB
 sim: build

@@ -34,17 +34,4 @@ XMna_top hit s_a foot_a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.0
 XMnb_bottom foot_a s_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.72 ps=1.42
 XMnb_top hit s_b foot_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.72
 XMna_bottom foot_b s_a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.72 ps=1.42
-
-* WIRE LOADS
-* estimates at 0.15 fF/um: anode 10 um, s 12 um to the axis, control stubs 10 um to each driver
-Canode_a anode_a vss 1.5f
-Canode_b anode_b vss 1.5f
-Cs_a s_a vss 1.8f
-Cs_b s_b vss 1.8f
-Chit hit vss 0.75f
-Ckick kick vss 3f
-Cpd pd vss 3f
-Cpre_n pre_n vss 3f
-Crel rel vss 3f
-Coff off vss 0.75f
 .ends pixel

@@ -1,5 +1,7 @@
 """Gate-on anode edge of the 16 anodes, and the margin of off's release over the senses."""
 
+import numpy as np
+
 from .waveform import SIDES, anode, first_crossing, node, post, read, run_folder, signal, supply
 
 
@@ -19,6 +21,14 @@ def off_margin(waves, vdd, start):
     return released - max(settled)
 
 
+def off_level(waves, vdd, start):
+    """The anode furthest from ground, in either direction, as off falls through 50%."""
+    time = signal(waves, "time")
+    released = first_crossing(time, signal(waves, "xdut.off"), 0.5 * vdd, "fall", start, "off")
+    levels = [float(np.interp(released, time, signal(waves, anode(pixel, side)))) for pixel, side in SIDES]
+    return max(levels, key=abs)
+
+
 def opening(waves, vdd):
     time = signal(waves, "time")
     return first_crossing(time, signal(waves, "trig"), 0.5 * vdd, "rise", 0.0, "trig")
@@ -30,7 +40,8 @@ def figures(waves, vdd):
     falls = {anode(pixel, side): fall_time(time, signal(waves, anode(pixel, side)), vdd, start) for pixel, side in SIDES}
     worst = max(falls, key=falls.get)
     return {"fall_ps": falls[worst] * 1e12, "fall_best_ps": min(falls.values()) * 1e12,
-            "worst_anode": SIDES.index((int(worst[-1]), worst[-2])), "off_margin_ps": off_margin(waves, vdd, start) * 1e12}
+            "worst_anode": SIDES.index((int(worst[-1]), worst[-2])), "off_margin_ps": off_margin(waves, vdd, start) * 1e12,
+            "off_level_mv": abs(off_level(waves, vdd, start)) * 1e3}
 
 
 def main():

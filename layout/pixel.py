@@ -1,0 +1,259 @@
+"""Draws the pixel (two drivers, two senses and the tree input) as build/layout/pixel.gds."""
+
+from pathlib import Path
+
+import klayout.db as db
+
+# SKY130 LAYERS
+NWELL = (64, 20)
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+NPC = (95, 20)
+NSDM = (93, 44)
+PSDM = (94, 20)
+LVTN = (125, 44)
+LI = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+MET1_LABEL = (68, 5)
+MET1_PIN = (68, 16)
+VIA = (68, 44)
+MET2 = (69, 20)
+MET2_LABEL = (69, 5)
+MET2_PIN = (69, 16)
+
+# RULES AND PITCHES
+CUT = 0.17  # licon and mcon
+CUT_PITCH = 0.34
+VIA_CUT = 0.15
+END = 0.145  # contact centre to the end of a diffusion
+GATE_GAP = 0.14  # contact centre to a gate edge, at least
+COLUMN = 0.5  # least distance between two first-metal stubs
+STUB = 0.26
+PAD = 0.33  # poly around a gate contact
+PAD_RISE = 0.35  # diffusion edge to the gate contact's centre
+DEVICE_GAP = 0.6
+TRACK = 0.26
+TRACK_PITCH = 0.5
+TAP_HEIGHT = 0.5
+RAIL = 0.48
+
+SIDES = {"a": "b", "b": "a"}
+
+
+class Pixel:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell("pixel")
+        self.layers = {}
+        self.devices = []
+        self.stubs = []  # (x, y_from, net, row)
+        self.rail_strips = []  # (x, y0, y1, row)
+
+    def box(self, layer, x0, y0, x1, y1):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.cell.shapes(self.layers[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        if layer not in self.layers:
+            self.layers[layer] = self.layout.layer(*layer)
+        self.cell.shapes(self.layers[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
+
+    def device(self, row, x, width, lengths, nets, lvt=False):
+        """One diffusion with a gate for each length, its source and drain nets in nets[0::2] and gate nets in
+        nets[1::2]; a None net is an uncontacted node between two gates. x is the diffusion's left edge, width its W.
+        Returns the right edge."""
+        base = self.n_base if row == "n" else self.p_top - width
+        top = base + width
+        cursor = x
+        places = []
+        for index, net in enumerate(nets):
+            if index % 2 == 0:
+                first, last = index == 0, index == len(nets) - 1
+                if net is None:
+                    gap = max(0.21, PAD + 0.21 - lengths[index // 2 - 1] / 2 - lengths[index // 2] / 2)
+                    cursor += gap
+                    continue
+                left_room = END if first else max(GATE_GAP, COLUMN - lengths[index // 2 - 1] / 2)
+                right_room = END if last else max(GATE_GAP, COLUMN - lengths[index // 2] / 2)
+                centre = cursor + left_room
+                places.append(("sd", centre, net))
+                cursor = centre + right_room
+            else:
+                length = lengths[index // 2]
+                places.append(("gate", cursor + length / 2, net, length))
+                cursor += length
+        self.box(DIFF, x, base, cursor, top)
+        if lvt:
+            self.box(LVTN, x - 0.18, base - 0.18, cursor + 0.18, top + 0.18)
+
+        count = max(1, int((width - 0.12 - CUT) / CUT_PITCH + 1e-9) + 1)
+        span = (count - 1) * CUT_PITCH
+        first_cut = base + width / 2 - span / 2
+        for place in places:
+            if place[0] == "sd":
+                _, centre, net = place
+                for k in range(count):
+                    self.square(LICON, centre, first_cut + k * CUT_PITCH, CUT)
+                low, high = first_cut - CUT / 2 - 0.08, first_cut + span + CUT / 2 + 0.08
+                rail = (net == "vss" and row == "n") or (net == "vdd" and row == "p")
+                if rail:
+                    if row == "n":
+                        self.box(LI, centre - CUT / 2, self.n_rail, centre + CUT / 2, high)
+                    else:
+                        self.box(LI, centre - CUT / 2, low, centre + CUT / 2, self.p_rail)
+                    continue
+                self.box(LI, centre - CUT / 2, low, centre + CUT / 2, high)
+                end = first_cut + span if row == "n" else first_cut
+                self.square(MCON, centre, end, CUT)
+                self.stubs.append((centre, end, net, row))
+            else:
+                _, centre, net, length = place
+                pad_y = top + PAD_RISE if row == "n" else base - PAD_RISE
+                self.box(POLY, centre - length / 2, base - 0.13, centre + length / 2, top + 0.13)
+                self.box(POLY, centre - length / 2, pad_y, centre + length / 2, top if row == "n" else base)
+                self.square(POLY, centre, pad_y, PAD)
+                self.square(LICON, centre, pad_y, CUT)
+                self.square(NPC, centre, pad_y, CUT + 0.2)
+                self.box(LI, centre - CUT / 2, pad_y - PAD / 2, centre + CUT / 2, pad_y + PAD / 2)
+                self.square(MCON, centre, pad_y, CUT)
+                self.stubs.append((centre, pad_y, net, row))
+        self.devices.append((row, x, cursor, base, top))
+        return cursor
+
+
+# DEVICES
+# Each entry is a row, W, gate lengths, nets in order along the diffusion, and whether it is a low-threshold nfet.
+# Side A runs from the axis outward to the left, and side B is its mirror with a and b exchanged.
+CENTRE = [
+    ("p", 1.89, [0.15, 0.15], ["stack", "off", "vdd", "off", "stack"], False),  # XMpoff, two fingers of 1.89
+    ("n", 0.42, [0.15], ["hit", "off", "vss"], False),  # XMnoff
+]
+HALF = [
+    ("p", 2.1, [0.15], ["stack", "s_a", "hit"], False),  # XMpa
+    ("n", 0.42, [0.15, 0.15], ["vss", "s_b", None, "s_a", "hit"], False),  # XMnb_bottom, XMna_top
+    ("p", 0.42, [0.5], ["s_a", "anode_a", "vdd"], False),  # sense pfet
+    ("n", 1.26, [0.15], ["s_a", "anode_a", "vss"], True),  # sense nfet
+    ("p", 0.84, [0.15, 0.15], ["s_a", "pre_n", None, "anode_a", "vdd"], False),  # XMpre_a, XMboost_a
+    ("p", 1.0, [0.15], ["anode_a", "pug_a", "vdd"], False),  # XMup
+    ("n", 2.2, [0.15], ["anode_a", "kick", "vss"], False),  # XMkick
+    ("n", 0.42, [2.0], ["anode_a", "pd", "vss"], False),  # XMkeep
+    ("n", 0.42, [0.15], ["pug_a", "rel", "vss"], False),  # XMrel
+    ("p", 0.84, [0.15], ["pug_a", "pre_n", "vdd"], False),  # XMpre
+    ("n", 2.0, [1.0], ["vss", "pug_a", "vss"], False),  # XMhold
+]
+TRACKS = ["kick", "pd", "rel", "hit", "off", "stack", "s_a", "s_b", "anode", "pug", "pre_n"]
+PORTS = ["anode_a", "anode_b", "kick", "pd", "pre_n", "rel", "off", "hit"]
+
+
+def swap(net):
+    if net and net[-2:] in ("_a", "_b"):
+        return net[:-1] + SIDES[net[-1]]
+    return net
+
+
+def extent(entry):
+    """Diffusion length of a device entry."""
+    probe = Pixel()
+    probe.n_base, probe.p_top, probe.n_rail, probe.p_rail = 0, 10, -1, 11
+    row, width, lengths, nets, lvt = entry
+    return probe.device(row, 0.0, width, lengths, nets, lvt)
+
+
+def draw():
+    pixel = Pixel()
+    n_height = max(entry[1] for entry in CENTRE + HALF if entry[0] == "n")
+    p_height = max(entry[1] for entry in CENTRE + HALF if entry[0] == "p")
+    pixel.n_rail = 0.0
+    pixel.n_base = TAP_HEIGHT / 2 + 0.5
+    first_track = pixel.n_base + n_height + PAD_RISE + PAD / 2 + 0.6
+    last_track = first_track + (len(TRACKS) - 1) * TRACK_PITCH
+    pixel.p_top = last_track + 0.6 + PAD / 2 + PAD_RISE + p_height
+    pixel.p_rail = pixel.p_top + 0.5 + TAP_HEIGHT / 2
+    track_y = {name: first_track + k * TRACK_PITCH for k, name in enumerate(TRACKS)}
+
+    # PLACEMENT
+    centre_lengths = [extent(entry) for entry in CENTRE]
+    for entry, length in zip(CENTRE, centre_lengths):
+        pixel.device(entry[0], -length / 2, *entry[1:])
+    cursor = -max(centre_lengths) / 2
+    for entry in HALF:
+        length = extent(entry)
+        cursor -= DEVICE_GAP + length
+        row, width, lengths, nets, lvt = entry
+        pixel.device(row, cursor, width, lengths, nets, lvt)
+        mirrored = [swap(net) for net in reversed(nets)]
+        pixel.device(row, -cursor - length, width, list(reversed(lengths)), mirrored, lvt)
+    half_width = -cursor + 1.0
+
+    # STUBS AND TRACKS
+    reach = {}
+    for x, y, net, row in pixel.stubs:
+        key = net[:-2] if net[:-2] in ("anode", "pug") else net
+        side = "" if key == net else net[-1]
+        y_track = track_y[key]
+        low, high = sorted((y, y_track))
+        pixel.box(MET1, x - STUB / 2, low - 0.16, x + STUB / 2, high + 0.16)
+        pixel.square(VIA, x, y_track, VIA_CUT)
+        reach.setdefault((key, side), []).append(x)
+    for (key, side), xs in reach.items():
+        y = track_y[key]
+        if key in ("kick", "pd", "pre_n", "rel", "off"):
+            left, right = -half_width, half_width
+        else:
+            left, right = min(xs) - VIA_CUT / 2 - 0.085, max(xs) + VIA_CUT / 2 + 0.085
+        pixel.box(MET2, left, y - TRACK / 2, right, y + TRACK / 2)
+        name = key + (f"_{side}" if side else "")
+        if name in PORTS:
+            at = (left + right) / 2 if not side else (min(xs) if side == "a" else max(xs))
+            pixel.label(MET2_LABEL, name, at, y)
+            pixel.box(MET2_PIN, at - 0.07, y - TRACK / 2, at + 0.07, y + TRACK / 2)
+
+    # RAILS AND TAPS
+    for name, y, inside in (("vss", pixel.n_rail, PSDM), ("vdd", pixel.p_rail, NSDM)):
+        pixel.box(TAP, -half_width, y - TAP_HEIGHT / 2, half_width, y + TAP_HEIGHT / 2)
+        pixel.box(inside, -half_width - 0.125, y - TAP_HEIGHT / 2 - 0.125, half_width + 0.125, y + TAP_HEIGHT / 2 + 0.125)
+        pixel.box(LI, -half_width, y - CUT / 2 - 0.08, half_width, y + CUT / 2 + 0.08)
+        count = int((2 * half_width - 0.4) / 0.5)
+        for k in range(count + 1):
+            x = -count * 0.25 + k * 0.5
+            pixel.square(LICON, x, y, CUT)
+            pixel.square(MCON, x, y, CUT)
+        pixel.box(MET1, -half_width, y - RAIL / 2, half_width, y + RAIL / 2)
+        pixel.label(MET1_LABEL, name, 0.0, y)
+        pixel.box(MET1_PIN, -0.2, y - RAIL / 2, 0.2, y + RAIL / 2)
+
+    # WELLS AND IMPLANTS
+    n_top = pixel.n_base + n_height
+    pixel.box(NSDM, -half_width - 0.125, pixel.n_base - 0.25, half_width + 0.125, n_top + 0.25)
+    p_base = pixel.p_top - p_height
+    pixel.box(PSDM, -half_width - 0.125, p_base - 0.25, half_width + 0.125, pixel.p_top + 0.25)
+    pixel.box(NWELL, -half_width - 0.4, p_base - PAD_RISE - PAD / 2 - 0.3, half_width + 0.4,
+              pixel.p_rail + TAP_HEIGHT / 2 + 0.4)
+
+    # Gate contacts closer than the npc spacing share one npc shape, as the rule asks.
+    npc = pixel.cell.shapes(pixel.layers[NPC])
+    merged = db.Region(npc).sized(140).sized(-140)
+    npc.clear()
+    npc.insert(merged)
+    return pixel
+
+
+def main():
+    pixel = draw()
+    target = Path(__file__).resolve().parents[1] / "build" / "layout" / "pixel.gds"
+    target.parent.mkdir(parents=True, exist_ok=True)
+    pixel.layout.write(str(target))
+    box = pixel.cell.dbbox()
+    print(f"{target}: {box.width():.2f} x {box.height():.2f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+from conftest import CASES, ramp, write_table
+
+from measure import pixel
+from measure.waveform import WaveformError, read
+
+VDD = 1.8
+NS = 1e-9
+TIME = np.linspace(0, 3 * NS, 3001)
+
+
+def avalanche(tmp_path, trip=0.6, with_sense=True):
+    """An anode lifted from ground to 1.5 V in 300 ps from 1 ns, and a sense that falls as it passes trip."""
+    anode = ramp(TIME, 1.0 * NS, 0.3 * NS, 0.0, 1.5)
+    signals = {"anode_a0": anode}
+    if with_sense:
+        tripped = 1.0 * NS + 0.3 * NS * trip / 1.5
+        signals["xpixel0.s_a"] = ramp(TIME, tripped - 10e-12, 20e-12, VDD, 0.0)
+    write_table(tmp_path / "pixel.txt", TIME, signals)
+    return read(tmp_path / "pixel.txt")
+
+
+@pytest.mark.parametrize("trip, expected_ps", [(0.6, 110), (0.9, 170)])
+def test_rise_from_ground_to_the_trip(tmp_path, trip, expected_ps):
+    rise = pixel.rise_past_trip(avalanche(tmp_path, trip), VDD, 0.9 * NS)
+    assert rise * 1e12 == pytest.approx(expected_ps, abs=1)
+
+
+def test_sense_that_trips_before_the_anode_moves_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        pixel.rise_past_trip(avalanche(tmp_path, 0.02), VDD, 0.9 * NS)
+
+
+def test_missing_sense_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        pixel.rise_past_trip(avalanche(tmp_path, with_sense=False), VDD, 0.9 * NS)
+
+
+def test_garbled_or_missing_table_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        pixel.figures(tmp_path, VDD)
+    (tmp_path / "pixel_mc.txt").write_text((CASES / "garbled.txt").read_text())
+    (tmp_path / "run.log").write_text("photon a0 1\n")
+    with pytest.raises(WaveformError):
+        pixel.figures(tmp_path, VDD)
