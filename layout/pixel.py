@@ -1,5 +1,7 @@
 """Draws the pixel (two drivers, two senses and the tree input) as build/layout/pixel.gds."""
 
+import os
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -246,6 +248,21 @@ def draw():
     return pixel
 
 
+def picture(gds, png):
+    """The drawn cell in the kit's layer colours, 640 pixels wide."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(gds))
+    properties = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if properties.is_file():
+        view.load_layer_props(str(properties))
+    view.max_hier()
+    view.zoom_fit()
+    box = view.active_cellview().cell.dbbox()
+    view.save_image(str(png), 640, int(640 * box.height() / box.width()) + 20)
+
+
 def main():
     pixel = draw()
     target = Path(__file__).resolve().parents[1] / "build" / "layout" / "pixel.gds"
@@ -253,6 +270,8 @@ def main():
     pixel.layout.write(str(target))
     box = pixel.cell.dbbox()
     print(f"{target}: {box.width():.2f} x {box.height():.2f} um")
+    if sys.argv[1:2] == ["--picture"]:
+        picture(target, sys.argv[2])
 
 
 if __name__ == "__main__":
