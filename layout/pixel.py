@@ -35,7 +35,7 @@ GATE_GAP = 0.14  # contact centre to a gate edge, at least
 COLUMN = 0.4  # least distance between two first-metal stubs
 STUB = 0.26
 PAD = 0.33  # poly around a gate contact
-PAD_RISE = 0.35  # diffusion edge to the gate contact's centre
+PAD_RISE = 0.36  # diffusion edge to the gate contact's centre, 0.17 um of li1 over a rail contact below it
 DEVICE_GAP = 0.6
 TRACK = 0.26
 TRACK_PITCH = 0.5
@@ -68,12 +68,34 @@ class Pixel:
             self.layers[layer] = self.layout.layer(*layer)
         self.cell.shapes(self.layers[layer]).insert(db.DText(text, db.DTrans(db.DVector(x, y))))
 
-    def device(self, row, x, width, lengths, nets, lvt=False):
+    def device(self, row, x, width, lengths, nets, lvt=False, shift_pads=True):
         """One diffusion with a gate for each length, its source and drain nets in nets[0::2] and gate nets in
         nets[1::2]; a None net is an uncontacted node between two gates. x is the diffusion's left edge, width its W.
         Returns the right edge."""
-        base = self.n_base if row == "n" else self.p_top - width
+        base = self.n_top - width if row == "n" else self.p_base
         top = base + width
+        rail = "vss" if row == "n" else "vdd"
+        gates = len(lengths)
+        # A gate beside a rail contact at the end of its diffusion gets its contact pad moved over that contact,
+        # whose strip runs away from the channel, so both of its diffusions can be as narrow as the rules allow.
+        shifts = []
+        for k in range(gates):
+            left, right = nets[2 * k], nets[2 * k + 2]
+            shift = max(0.0, COLUMN - GATE_GAP - lengths[k] / 2) if shift_pads else 0.0
+            if not shift_pads:
+                shifts.append(None)
+            elif left == rail and right not in (None, rail) and k == 0:
+                shifts.append(-shift)
+            elif right == rail and left not in (None, rail) and k == gates - 1:
+                shifts.append(shift)
+            else:
+                shifts.append(None)
+
+        def room(k):
+            if shifts[k] is not None:
+                return GATE_GAP
+            return max(GATE_GAP, COLUMN - lengths[k] / 2)
+
         cursor = x
         places = []
         for index, net in enumerate(nets):
@@ -83,14 +105,14 @@ class Pixel:
                     gap = max(0.21, PAD + 0.21 - lengths[index // 2 - 1] / 2 - lengths[index // 2] / 2)
                     cursor += gap
                     continue
-                left_room = END if first else max(GATE_GAP, COLUMN - lengths[index // 2 - 1] / 2)
-                right_room = END if last else max(GATE_GAP, COLUMN - lengths[index // 2] / 2)
+                left_room = END if first else room(index // 2 - 1)
+                right_room = END if last else room(index // 2)
                 centre = cursor + left_room
                 places.append(("sd", centre, net))
                 cursor = centre + right_room
             else:
                 length = lengths[index // 2]
-                places.append(("gate", cursor + length / 2, net, length))
+                places.append(("gate", cursor + length / 2, net, length, shifts[index // 2] or 0.0))
                 cursor += length
         self.box(DIFF, x, base, cursor, top)
         if lvt:
@@ -117,22 +139,24 @@ class Pixel:
                 self.square(MCON, centre, end, CUT)
                 self.stubs.append((centre, end, net, row))
             else:
-                _, centre, net, length = place
+                _, centre, net, length, shift = place
                 pad_y = top + PAD_RISE if row == "n" else base - PAD_RISE
+                pad_x = centre + shift
                 self.box(POLY, centre - length / 2, base - 0.13, centre + length / 2, top + 0.13)
                 self.box(POLY, centre - length / 2, pad_y, centre + length / 2, top if row == "n" else base)
-                self.square(POLY, centre, pad_y, PAD)
-                self.square(LICON, centre, pad_y, CUT)
-                self.square(NPC, centre, pad_y, CUT + 0.2)
-                self.box(LI, centre - CUT / 2, pad_y - PAD / 2, centre + CUT / 2, pad_y + PAD / 2)
-                self.square(MCON, centre, pad_y, CUT)
-                self.stubs.append((centre, pad_y, net, row))
+                self.square(POLY, pad_x, pad_y, PAD)
+                self.square(LICON, pad_x, pad_y, CUT)
+                self.square(NPC, pad_x, pad_y, CUT + 0.2)
+                self.box(LI, pad_x - CUT / 2, pad_y - PAD / 2, pad_x + CUT / 2, pad_y + PAD / 2)
+                self.square(MCON, pad_x, pad_y, CUT)
+                self.stubs.append((pad_x, pad_y, net, row))
         self.devices.append((row, x, cursor, base, top))
         return cursor
 
 
 # DEVICES
 # Each entry is a row, W, gate lengths, nets in order along the diffusion, and whether it is a low-threshold nfet.
+# Every device sits against the routing channel, so the stubs to the tracks are short.
 # Side A runs from the axis outward to the left, and side B is its mirror with a and b exchanged.
 CENTRE = [
     ("p", 1.89, [0.15, 0.15], ["stack", "off", "vdd", "off", "stack"], False),  # XMpoff, two fingers of 1.89
@@ -151,7 +175,7 @@ HALF = [
     ("p", 0.84, [0.15], ["pug_a", "pre_n", "vdd"], False),  # XMpre
     ("n", 2.0, [1.0], ["vss", "pug_a", "vss"], False),  # XMhold
 ]
-TRACKS = ["kick", "pd", "rel", "hit", "off", "stack", "s_a", "s_b", "anode", "pug", "pre_n"]
+TRACKS = ["kick", "pd", "rel", "hit", "off", "stack", "s_a", "pug", "s_b", "pre_n", "anode"]
 PORTS = ["anode_a", "anode_b", "kick", "pd", "pre_n", "rel", "off", "hit"]
 
 
@@ -161,12 +185,12 @@ def swap(net):
     return net
 
 
-def extent(entry):
+def extent(entry, shift_pads=True):
     """Diffusion length of a device entry."""
     probe = Pixel()
-    probe.n_base, probe.p_top, probe.n_rail, probe.p_rail = 0, 10, -1, 11
+    probe.n_top, probe.p_base, probe.n_rail, probe.p_rail = 5, 6, -1, 11
     row, width, lengths, nets, lvt = entry
-    return probe.device(row, 0.0, width, lengths, nets, lvt)
+    return probe.device(row, 0.0, width, lengths, nets, lvt, shift_pads)
 
 
 def draw():
@@ -174,17 +198,20 @@ def draw():
     n_height = max(entry[1] for entry in CENTRE + HALF if entry[0] == "n")
     p_height = max(entry[1] for entry in CENTRE + HALF if entry[0] == "p")
     pixel.n_rail = 0.0
-    pixel.n_base = TAP_HEIGHT / 2 + 0.5
-    first_track = pixel.n_base + n_height + PAD_RISE + PAD / 2 + 0.6
+    n_base = TAP_HEIGHT / 2 + 0.5
+    pixel.n_top = n_base + n_height
+    first_track = pixel.n_top + PAD_RISE + PAD / 2 + 0.3
     last_track = first_track + (len(TRACKS) - 1) * TRACK_PITCH
-    pixel.p_top = last_track + 0.6 + PAD / 2 + PAD_RISE + p_height
-    pixel.p_rail = pixel.p_top + 0.5 + TAP_HEIGHT / 2
+    pixel.p_base = last_track + 0.3 + PAD / 2 + PAD_RISE
+    p_top = pixel.p_base + p_height
+    pixel.p_rail = p_top + 0.5 + TAP_HEIGHT / 2
     track_y = {name: first_track + k * TRACK_PITCH for k, name in enumerate(TRACKS)}
 
     # PLACEMENT
-    centre_lengths = [extent(entry) for entry in CENTRE]
+    # The devices on the axis keep their gate contacts centred, where both rows reach the off track.
+    centre_lengths = [extent(entry, False) for entry in CENTRE]
     for entry, length in zip(CENTRE, centre_lengths):
-        pixel.device(entry[0], -length / 2, *entry[1:])
+        pixel.device(entry[0], -length / 2, *entry[1:], shift_pads=False)
     cursor = -max(centre_lengths) / 2
     for entry in HALF:
         length = extent(entry)
@@ -233,10 +260,9 @@ def draw():
         pixel.box(MET1_PIN, -0.2, y - RAIL / 2, 0.2, y + RAIL / 2)
 
     # WELLS AND IMPLANTS
-    n_top = pixel.n_base + n_height
-    pixel.box(NSDM, -half_width - 0.125, pixel.n_base - 0.25, half_width + 0.125, n_top + 0.25)
-    p_base = pixel.p_top - p_height
-    pixel.box(PSDM, -half_width - 0.125, p_base - 0.25, half_width + 0.125, pixel.p_top + 0.25)
+    pixel.box(NSDM, -half_width - 0.125, n_base - 0.25, half_width + 0.125, pixel.n_top + 0.25)
+    p_base = pixel.p_base
+    pixel.box(PSDM, -half_width - 0.125, p_base - 0.25, half_width + 0.125, p_top + 0.25)
     pixel.box(NWELL, -half_width - 0.4, p_base - PAD_RISE - PAD / 2 - 0.3, half_width + 0.4,
               pixel.p_rail + TAP_HEIGHT / 2 + 0.4)
 
