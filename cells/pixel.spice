@@ -14,10 +14,10 @@ Xsense_b anode_b s_b vdd vss sense
 * While pre_n is low a stronger pull-up lifts the sense trip, so s is high soon after the anode falls and off can
 * follow pre_n. Its pfet on the anode keeps it off while the anode is still high, so it does not fight the sense's
 * nfet before the anode falls, at an opening or a re-arm.
-XMboost_a boost_a anode_a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMpre_a s_a pre_n boost_a vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ on the s side, so once released it adds only a drain to s
-XMboost_b boost_b anode_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMpre_b s_b pre_n boost_b vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMboost_a boost_a anode_a vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.24 pd=3.58 ps=1.8 $ 1.5 um lifts s past 90% before off falls at ss_cold, against the drawn s net's 7 fF of wire
+XMpre_a s_a pre_n boost_a vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.24 as=0.44 pd=1.8 ps=3.58 $ on the s side, so once released it adds only a drain to s
+XMboost_b boost_b anode_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.24 pd=3.58 ps=1.8
+XMpre_b s_b pre_n boost_b vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.24 as=0.44 pd=1.8 ps=3.58
 
 * TREE INPUT AOI21
 * off is the outer pfet, so both detection paths charge hit through the same precharged stack node.

@@ -167,7 +167,7 @@ HALF = [
     ("n", 0.42, [0.15, 0.15], ["vss", "s_b", None, "s_a", "hit"], False),  # XMnb_bottom, XMna_top
     ("p", 0.42, [0.5], ["s_a", "anode_a", "vdd"], False),  # sense pfet
     ("n", 1.26, [0.15], ["s_a", "anode_a", "vss"], True),  # sense nfet
-    ("p", 0.84, [0.15, 0.15], ["s_a", "pre_n", None, "anode_a", "vdd"], False),  # XMpre_a, XMboost_a
+    ("p", 1.5, [0.15, 0.15], ["s_a", "pre_n", None, "anode_a", "vdd"], False),  # XMpre_a, XMboost_a
     ("p", 1.0, [0.15], ["anode_a", "pug_a", "vdd"], False),  # XMup
     ("n", 2.2, [0.15], ["anode_a", "kick", "vss"], False),  # XMkick
     ("n", 0.42, [2.0], ["anode_a", "pd", "vss"], False),  # XMkeep
