@@ -51,9 +51,7 @@ class Pixel:
         self.layout.dbu = 0.001
         self.cell = self.layout.create_cell("pixel")
         self.layers = {}
-        self.devices = []
         self.stubs = []  # (x, y_from, net, row)
-        self.rail_strips = []  # (x, y0, y1, row)
 
     def box(self, layer, x0, y0, x1, y1):
         if layer not in self.layers:
@@ -150,7 +148,6 @@ class Pixel:
                 self.box(LI, pad_x - CUT / 2, pad_y - PAD / 2, pad_x + CUT / 2, pad_y + PAD / 2)
                 self.square(MCON, pad_x, pad_y, CUT)
                 self.stubs.append((pad_x, pad_y, net, row))
-        self.devices.append((row, x, cursor, base, top))
         return cursor
 
 
