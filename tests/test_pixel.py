@@ -44,3 +44,42 @@ def test_garbled_or_missing_table_fails(tmp_path):
     (tmp_path / "run.log").write_text("photon a0 1\n")
     with pytest.raises(WaveformError):
         pixel.figures(tmp_path, VDD)
+
+
+def weak_photon(tmp_path, output_after=0.5 * NS, photon_at=3.0 * NS, off_at=2.0 * NS):
+    """One period of the detect bench: trig at 1 ns, off released at off_at, a photon, and out after it."""
+    time = np.linspace(0, 6 * NS, 6001)
+    photon = ramp(time, photon_at, 0.01 * NS, 0.0, 1.0)
+    anode = ramp(time, photon_at + 0.05 * NS, 0.3 * NS, 0.0, 1.5)
+    tripped = photon_at + 0.05 * NS + 0.3 * NS * 0.6 / 1.5
+    signals = {"trig": ramp(time, 1.0 * NS, 0.1 * NS, 0.0, VDD), "out": ramp(time, photon_at + output_after, 0.02 * NS, 0.0, VDD),
+               "xdut.off": ramp(time, off_at, 0.05 * NS, VDD, 0.0), "anode_a0": anode,
+               "xdut.xpixel0.s_a": ramp(time, tripped - 10e-12, 20e-12, VDD, 0.0), "ph_weak": photon}
+    signals |= {f"code{bit}": np.full_like(time, VDD if bit == 4 else 0.0) for bit in range(5)}
+    write_table(tmp_path / "detect.txt", time, signals)
+    return read(tmp_path / "detect.txt")
+
+
+def test_weak_photon_reported_within_a_nanosecond(tmp_path):
+    values = pixel.detection(weak_photon(tmp_path), VDD)
+    assert values["detected"] == 1
+    assert values["latency_ps"] == pytest.approx(505, abs=1)
+    assert values["anode_peak_mv"] == pytest.approx(1500, abs=1)
+    assert values["rise_ps"] == pytest.approx(110, abs=1)
+    assert values["code"] == 16
+
+
+def test_late_output_is_no_detection(tmp_path):
+    values = pixel.detection(weak_photon(tmp_path, output_after=1.2 * NS), VDD)
+    assert values["detected"] == 0
+    assert "latency_ps" not in values
+
+
+def test_photon_before_off_release_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        pixel.detection(weak_photon(tmp_path, off_at=3.5 * NS), VDD)
+
+
+def test_missing_detect_table_fails(tmp_path):
+    with pytest.raises(WaveformError):
+        read(tmp_path / "detect.txt")
