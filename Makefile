@@ -1,21 +1,27 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/meagate.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 B ?= edge
 C ?= tt
 CROSSED := ss_cold_high_vdd ff_hot_low_vdd ss_cold_low_passives ff_hot_high_passives
 CROSSED_BENCHES := edge deadtime pixel_mc top trim
 
-.PHONY: all build sim test pytest signoff bench pending crossed clean
+.PHONY: all build layout sim test pytest signoff bench pending crossed clean
 
 all: build
 
 # LOGIC
-build: build/rtl/trim_sar.vvp
+build: build/rtl/trim_sar.vvp layout
 
 build/rtl/trim_sar.vvp: rtl/trim_sar.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# LAYOUT
+layout:
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/pixel.py
 
 # MAIN JOB
 sim: build
