@@ -99,10 +99,10 @@ Chit7 hit7 0 5f
 .control
 set num_threads=1
 save v(trig) v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(kick) v(pd) v(pre_n) v(rel) v(off)
-+ v(xpixel0.xdriver_a.pug) v(xpixel0.xdriver_b.pug) v(xpixel1.xdriver_a.pug) v(xpixel1.xdriver_b.pug)
-+ v(xpixel2.xdriver_a.pug) v(xpixel2.xdriver_b.pug) v(xpixel3.xdriver_a.pug) v(xpixel3.xdriver_b.pug)
-+ v(xpixel4.xdriver_a.pug) v(xpixel4.xdriver_b.pug) v(xpixel5.xdriver_a.pug) v(xpixel5.xdriver_b.pug)
-+ v(xpixel6.xdriver_a.pug) v(xpixel6.xdriver_b.pug) v(xpixel7.xdriver_a.pug) v(xpixel7.xdriver_b.pug)
++ v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
++ v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
++ v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)
++ v(xpixel6.xdriver_a_pug) v(xpixel6.xdriver_b_pug) v(xpixel7.xdriver_a_pug) v(xpixel7.xdriver_b_pug)
 + v(anode_a0) v(anode_b0) v(anode_a1) v(anode_b1) v(anode_a2) v(anode_b2) v(anode_a3) v(anode_b3)
 + v(anode_a4) v(anode_b4) v(anode_a5) v(anode_b5) v(anode_a6) v(anode_b6) v(anode_a7) v(anode_b7)
 + v(xpixel0.s_a) v(xpixel0.s_b) v(xpixel1.s_a) v(xpixel1.s_b) v(xpixel2.s_a) v(xpixel2.s_b) v(xpixel3.s_a) v(xpixel3.s_b)
@@ -111,10 +111,10 @@ tran 10p 107n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata deadtime.txt v(trig) v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(kick) v(pd) v(pre_n) v(rel) v(off)
-+ v(xpixel0.xdriver_a.pug) v(xpixel0.xdriver_b.pug) v(xpixel1.xdriver_a.pug) v(xpixel1.xdriver_b.pug)
-+ v(xpixel2.xdriver_a.pug) v(xpixel2.xdriver_b.pug) v(xpixel3.xdriver_a.pug) v(xpixel3.xdriver_b.pug)
-+ v(xpixel4.xdriver_a.pug) v(xpixel4.xdriver_b.pug) v(xpixel5.xdriver_a.pug) v(xpixel5.xdriver_b.pug)
-+ v(xpixel6.xdriver_a.pug) v(xpixel6.xdriver_b.pug) v(xpixel7.xdriver_a.pug) v(xpixel7.xdriver_b.pug)
++ v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
++ v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
++ v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)
++ v(xpixel6.xdriver_a_pug) v(xpixel6.xdriver_b_pug) v(xpixel7.xdriver_a_pug) v(xpixel7.xdriver_b_pug)
 + v(anode_a0) v(anode_b0) v(anode_a1) v(anode_b1) v(anode_a2) v(anode_b2) v(anode_a3) v(anode_b3)
 + v(anode_a4) v(anode_b4) v(anode_a5) v(anode_b5) v(anode_a6) v(anode_b6) v(anode_a7) v(anode_b7)
 + v(xpixel0.s_a) v(xpixel0.s_b) v(xpixel1.s_a) v(xpixel1.s_b) v(xpixel2.s_a) v(xpixel2.s_b) v(xpixel3.s_a) v(xpixel3.s_b)

@@ -7,7 +7,7 @@ from measure.waveform import WaveformError
 
 FILE = "deadtime.txt"
 OFF_LEVEL = 0.3
-DRIVERS = [f"v(xpixel{pixel}.xdriver_{side}.pug)" for pixel in range(8) for side in "ab"]
+DRIVERS = [f"v(xpixel{pixel}.xdriver_{side}_pug)" for pixel in range(8) for side in "ab"]
 ANODES = [f"v(anode_{side}{pixel})" for pixel in range(8) for side in "ab"]
 SENSES = [f"v(xpixel{pixel}.s_{side})" for pixel in range(8) for side in "ab"]
 TRANSITIONS = ["open_31_short", "holdoff_close", "rearm", "close", "open_0_long", "close_0_long",
