@@ -2,11 +2,12 @@
 Vdd vdd 0 PWL(0 0 5n {vdd})
 
 * TRIGGER AND REFERENCE, 50 OHM AND 100 PS EDGES
+* trig_search and ref_search come from search.spice or idle.spice, in series with the deck's own periods
 * trigger widths of the first sixteen periods, twidth unless a deck sets tw0 to tw15
 .param tw0={twidth} tw1={twidth} tw2={twidth} tw3={twidth} tw4={twidth} tw5={twidth} tw6={twidth} tw7={twidth} tw8={twidth} tw9={twidth} tw10={twidth} tw11={twidth} tw12={twidth} tw13={twidth} tw14={twidth} tw15={twidth}
-Vtrig trig_source 0 PWL(0 0 {tfirst + 0*period} 0 {tfirst + 0*period + 100p} {vdd} {tfirst + 0*period + 100p + tw0} {vdd} {tfirst + 0*period + 200p + tw0} 0 {tfirst + 1*period} 0 {tfirst + 1*period + 100p} {vdd} {tfirst + 1*period + 100p + tw1} {vdd} {tfirst + 1*period + 200p + tw1} 0 {tfirst + 2*period} 0 {tfirst + 2*period + 100p} {vdd} {tfirst + 2*period + 100p + tw2} {vdd} {tfirst + 2*period + 200p + tw2} 0 {tfirst + 3*period} 0 {tfirst + 3*period + 100p} {vdd} {tfirst + 3*period + 100p + tw3} {vdd} {tfirst + 3*period + 200p + tw3} 0 {tfirst + 4*period} 0 {tfirst + 4*period + 100p} {vdd} {tfirst + 4*period + 100p + tw4} {vdd} {tfirst + 4*period + 200p + tw4} 0 {tfirst + 5*period} 0 {tfirst + 5*period + 100p} {vdd} {tfirst + 5*period + 100p + tw5} {vdd} {tfirst + 5*period + 200p + tw5} 0 {tfirst + 6*period} 0 {tfirst + 6*period + 100p} {vdd} {tfirst + 6*period + 100p + tw6} {vdd} {tfirst + 6*period + 200p + tw6} 0 {tfirst + 7*period} 0 {tfirst + 7*period + 100p} {vdd} {tfirst + 7*period + 100p + tw7} {vdd} {tfirst + 7*period + 200p + tw7} 0 {tfirst + 8*period} 0 {tfirst + 8*period + 100p} {vdd} {tfirst + 8*period + 100p + tw8} {vdd} {tfirst + 8*period + 200p + tw8} 0 {tfirst + 9*period} 0 {tfirst + 9*period + 100p} {vdd} {tfirst + 9*period + 100p + tw9} {vdd} {tfirst + 9*period + 200p + tw9} 0 {tfirst + 10*period} 0 {tfirst + 10*period + 100p} {vdd} {tfirst + 10*period + 100p + tw10} {vdd} {tfirst + 10*period + 200p + tw10} 0 {tfirst + 11*period} 0 {tfirst + 11*period + 100p} {vdd} {tfirst + 11*period + 100p + tw11} {vdd} {tfirst + 11*period + 200p + tw11} 0 {tfirst + 12*period} 0 {tfirst + 12*period + 100p} {vdd} {tfirst + 12*period + 100p + tw12} {vdd} {tfirst + 12*period + 200p + tw12} 0 {tfirst + 13*period} 0 {tfirst + 13*period + 100p} {vdd} {tfirst + 13*period + 100p + tw13} {vdd} {tfirst + 13*period + 200p + tw13} 0 {tfirst + 14*period} 0 {tfirst + 14*period + 100p} {vdd} {tfirst + 14*period + 100p + tw14} {vdd} {tfirst + 14*period + 200p + tw14} 0 {tfirst + 15*period} 0 {tfirst + 15*period + 100p} {vdd} {tfirst + 15*period + 100p + tw15} {vdd} {tfirst + 15*period + 200p + tw15} 0)
+Vtrig trig_source trig_search PWL(0 0 {tfirst + 0*period} 0 {tfirst + 0*period + 100p} {vdd} {tfirst + 0*period + 100p + tw0} {vdd} {tfirst + 0*period + 200p + tw0} 0 {tfirst + 1*period} 0 {tfirst + 1*period + 100p} {vdd} {tfirst + 1*period + 100p + tw1} {vdd} {tfirst + 1*period + 200p + tw1} 0 {tfirst + 2*period} 0 {tfirst + 2*period + 100p} {vdd} {tfirst + 2*period + 100p + tw2} {vdd} {tfirst + 2*period + 200p + tw2} 0 {tfirst + 3*period} 0 {tfirst + 3*period + 100p} {vdd} {tfirst + 3*period + 100p + tw3} {vdd} {tfirst + 3*period + 200p + tw3} 0 {tfirst + 4*period} 0 {tfirst + 4*period + 100p} {vdd} {tfirst + 4*period + 100p + tw4} {vdd} {tfirst + 4*period + 200p + tw4} 0 {tfirst + 5*period} 0 {tfirst + 5*period + 100p} {vdd} {tfirst + 5*period + 100p + tw5} {vdd} {tfirst + 5*period + 200p + tw5} 0 {tfirst + 6*period} 0 {tfirst + 6*period + 100p} {vdd} {tfirst + 6*period + 100p + tw6} {vdd} {tfirst + 6*period + 200p + tw6} 0 {tfirst + 7*period} 0 {tfirst + 7*period + 100p} {vdd} {tfirst + 7*period + 100p + tw7} {vdd} {tfirst + 7*period + 200p + tw7} 0 {tfirst + 8*period} 0 {tfirst + 8*period + 100p} {vdd} {tfirst + 8*period + 100p + tw8} {vdd} {tfirst + 8*period + 200p + tw8} 0 {tfirst + 9*period} 0 {tfirst + 9*period + 100p} {vdd} {tfirst + 9*period + 100p + tw9} {vdd} {tfirst + 9*period + 200p + tw9} 0 {tfirst + 10*period} 0 {tfirst + 10*period + 100p} {vdd} {tfirst + 10*period + 100p + tw10} {vdd} {tfirst + 10*period + 200p + tw10} 0 {tfirst + 11*period} 0 {tfirst + 11*period + 100p} {vdd} {tfirst + 11*period + 100p + tw11} {vdd} {tfirst + 11*period + 200p + tw11} 0 {tfirst + 12*period} 0 {tfirst + 12*period + 100p} {vdd} {tfirst + 12*period + 100p + tw12} {vdd} {tfirst + 12*period + 200p + tw12} 0 {tfirst + 13*period} 0 {tfirst + 13*period + 100p} {vdd} {tfirst + 13*period + 100p + tw13} {vdd} {tfirst + 13*period + 200p + tw13} 0 {tfirst + 14*period} 0 {tfirst + 14*period + 100p} {vdd} {tfirst + 14*period + 100p + tw14} {vdd} {tfirst + 14*period + 200p + tw14} 0 {tfirst + 15*period} 0 {tfirst + 15*period + 100p} {vdd} {tfirst + 15*period + 100p + tw15} {vdd} {tfirst + 15*period + 200p + tw15} 0)
 Rtrig trig_source trig 50
-Vref ref_source 0 PULSE(0 {vdd} {tfirst + 1n} 100p 100p {twidth} {period})
+Vref ref_source ref_search PULSE(0 {vdd} {tfirst + 1n} 100p 100p {twidth} {period})
 Rref ref_source ref 50
 
 * BIAS AND CONTROL
@@ -14,7 +15,6 @@ Rref ref_source ref 50
 Ibias vdd ibias 10u
 Vrst rst_source 0 PWL(0 0 25n 0 25.1n {vdd})
 Rrst rst_source rst_n 50
-Vcal cal_source 0 0
 Rcal cal_source cal 50
 
 * SPADS

@@ -2,6 +2,7 @@ meagate whole circuit from a supply ramp, three periods at 40 MHz
 .include ../benches/spad.spice
 .include ../cells/meagate.spice
 .include fixture.spice
+.include idle.spice
 .param tfirst=16n period=25n twidth=4n
 * the shortest and a longer-than-window trigger, so the opening never depends on trig's level
 .param tw0=0.5n tw2=20n
@@ -36,8 +37,20 @@ Vph_b7 ph_b7 0 0
 
 .control
 set num_threads=1
-save v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off) v(ph_a2) v(ph_a5) v(ph_a6) v(ph_a7) v(ph_b0) v(ph_b3) v(ph_b6)
-tran 10p 91n
+save v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off) v(ph_a2) v(ph_a5) v(ph_a6) v(ph_a7) v(ph_b0) v(ph_b3) v(ph_b6) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done)
+tran 10p 91n 0 50p
+* TRIM CODE AND CAL_DONE
+meas tran supply find v(vdd) at=90n
+meas tran code_bit0 find v(code0) at=90n
+meas tran code_bit1 find v(code1) at=90n
+meas tran code_bit2 find v(code2) at=90n
+meas tran code_bit3 find v(code3) at=90n
+meas tran code_bit4 find v(code4) at=90n
+meas tran done_level find v(cal_done) at=90n
+let code = (code_bit0 gt supply/2) + 2*(code_bit1 gt supply/2) + 4*(code_bit2 gt supply/2) + 8*(code_bit3 gt supply/2) + 16*(code_bit4 gt supply/2)
+let cal_done = done_level gt supply/2
+print code
+print cal_done
 set wr_singlescale
 set wr_vecnames
 wrdata top.txt v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off) v(ph_a2) v(ph_a5) v(ph_a6) v(ph_a7) v(ph_b0) v(ph_b3) v(ph_b6)

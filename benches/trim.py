@@ -1,4 +1,4 @@
-"""Trim search at 27 C on the whole circuit, then the trimmed delay at the run's temperature."""
+"""Trim search at 27 C on the whole circuit, then the trimmed delay and the arbiter's flip point at the run's temperature."""
 
 import os
 import re
@@ -13,12 +13,27 @@ sys.path.insert(0, str(ROOT))
 
 from measure import waveform  # noqa: E402
 
-PERIOD = 25e-9
-FIRST = 10e-9
-SEARCH_TRIGGERS = 7
 TARGET = 1e-9
 UNTRIMMED = 16
-REF_OFFSETS = range(-60, 62, 2)
+
+# SEARCH DECK TIMING
+SEARCH_FIRST = 26e-9
+SEARCH_PERIOD = 20e-9
+SEARCH_TRIGGERS = 7
+
+# CODE DECK TIMING
+CODES_FIRST = 6e-9
+CODES_PERIOD = 20e-9
+CODE_ORDER = ["dummy", "untrimmed", "longest", "shortest", "below", "above", "settle", "chosen"]
+
+# ARBITER DECK
+ANODE_HALF = 1.6e-9  # where trim_arbiter.spice expects the replayed anode's 50% point
+BRACKET = (-100e-12, 100e-12)  # the first two offsets of trim_arbiter.spice
+BISECTION_STEPS = 14
+DECIDED = 0.1  # early must be within this fraction of vdd from a rail 1 ns after a ref edge
+AGREEMENT = 40e-12  # a decision on a gate further than this from 1.00 ns must be the right one
+RESET_RELEASE = 25e-9  # rst_n rises in trim_search.spice
+REVERSAL = re.compile(r"time reversal \(([-+.\deE]+)->")
 
 
 class TrimError(RuntimeError):
@@ -33,235 +48,169 @@ def standard_cells():
     return kit
 
 
-def resolve(path, work):
+def resolve(path, work, replace=None):
     """A copy of a cell file with $ROOT filled in and its includes made absolute, in the work folder."""
+    replace = replace or {}
     text = path.read_text().replace("$ROOT", str(ROOT))
     lines = []
     for line in text.splitlines():
         match = re.match(r"\s*\.include\s+(\S+)", line, re.IGNORECASE)
         if match and not Path(match.group(1)).is_absolute():
-            line = f".include {resolve(path.parent / match.group(1), work)}"
+            name = match.group(1)
+            target = replace[name] if name in replace else resolve(path.parent / name, work, replace)
+            line = f".include {target}"
         lines.append(line)
     copy = work / f"{path.stem}.resolved.spice"
     copy.write_text("\n".join(lines) + "\n")
     return copy
 
 
-def forced_logic(work):
-    """The trim logic replaced by fixed levels on the same standard cells, for sweeps of the code."""
-    cells = "\n".join(f"Xcode{k} forced{k} vss vss vdd vdd code{k} sky130_fd_sc_hd__buf_2" for k in range(5))
-    path = work / "trim_logic_forced.spice"
-    path.write_text(
-        ".global forced0 forced1 forced2 forced3 forced4\n"
-        ".subckt trim_logic window cal rst_n early code0 code1 code2 code3 code4 half done rst vdd vss\n"
-        f"{cells}\n"
-        "Vhalf half vss 0\n"
-        "Vdone done vss 0\n"
-        "Xrst rst_n vss vss vdd vdd rst sky130_fd_sc_hd__inv_2\n"
-        ".ends trim_logic\n"
-    )
-    return path
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise TrimError(f"{name} is not set")
+    return value
 
 
-# DECKS
-def trigger_source(count):
-    """Trigger and reference, 4 ns pulses through 50 ohm with 100 ps edges; ref lags trig by exactly 1.000 ns."""
-    def pwl(delay):
-        points = ["0 0"]
-        for n in range(count):
-            start = FIRST + n * PERIOD + delay
-            points += [f"{start:.4e} 0", f"{start + 100e-12:.4e} {{vdd}}", f"{start + 4.1e-9:.4e} {{vdd}}", f"{start + 4.2e-9:.4e} 0"]
-        return " ".join(points)
-
-    return (
-        f"Vtrig trig_source 0 PWL({pwl(0)})\nRtrig trig_source trig 50\n"
-        f"Vref ref_source 0 PWL({pwl(TARGET)})\nRref ref_source ref 50\n"
-    )
-
-
-def circuit(top, count, temperature, cal):
-    spads = "\n".join(
-        f"Vphoton_{side}{n} photon_{side}{n} 0 0\nXspad_{side}{n} anode_{side}{n} photon_{side}{n} spad"
-        for side in "ab" for n in range(8)
-    )
-    anodes = " ".join(f"anode_{side}{n}" for side in "ab" for n in range(8))
-    # gear: the SPAD models' cathode branches stall the trapezoidal step in the search
-    return f"""* trim bench
-.include {os.environ["SIGNOFF_HEADER"]}
-.temp {temperature}
-.option method=gear
-.include {standard_cells()}
-.include {os.environ["SIGNOFF_NETLIST"]}
-.include {ROOT / "benches/spad.spice"}
-.include {top}
-
-* SUPPLY, BIAS AND CONTROL
-Vdd vdd 0 PWL(0 0 1n {{vdd}})
-Ibias vdd ibias 10u
-Vrst rst_source 0 PWL(0 0 2n 0 2.1n {{vdd}})
-Rrst rst_source rst_n 50
-Vcal cal_source 0 {"PWL(0 0 3n 0 3.1n {vdd})" if cal else "0"}
-Rcal cal_source cal 50
-{trigger_source(count)}
-* SPADS, NO PHOTONS
-{spads}
-
-Xdut trig ref ibias cal rst_n {anodes} out code0 code1 code2 code3 code4 cal_done vdd 0 meagate
-Cout out 0 50f
-"""
+def fill(deck, top, temperature, params=None):
+    """A bench deck with the run's netlists, temperature and parameters filled in."""
+    text = (ROOT / "benches" / deck).read_text()
+    for key, value in {"@HEADER@": environment("SIGNOFF_HEADER"), "@NETLIST@": environment("SIGNOFF_NETLIST"),
+                       "@CELLS@": standard_cells(), "@TOP@": top}.items():
+        text = text.replace(key, str(value))
+    text, count = re.subn(r"^\.temp .*$", f".temp {temperature}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise TrimError(f"{deck}: expected one .temp line")
+    for name, value in (params or {}).items():
+        text, count = re.subn(rf"\b{name}=\S+", f"{name}={value}", text)
+        if count != 1:
+            raise TrimError(f"{deck}: expected one parameter {name}")
+    return text
 
 
-def search_deck(work, top):
-    stop = FIRST + SEARCH_TRIGGERS * PERIOD
-    return circuit(top, SEARCH_TRIGGERS, 27, cal=True) + f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(trig) v(anode_a0) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done) v(xdut.early)
-tran 10p {stop:.4e}
-wrdata {work / "search.txt"} v(trig) v(anode_a0) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done) v(xdut.early)
-.endc
-.end
-"""
-
-
-def code_deck(work, top, code, vdd):
-    """Two triggers at a fixed code, since the first period after the supply ramp opens late."""
-    forced = "\n".join(f"Vforced{k} forced{k} 0 {vdd * ((code >> k) & 1)}" for k in range(5))
-    return circuit(top, 2, os.environ["SIGNOFF_TEMP"], cal=False).replace(
-        "* SUPPLY, BIAS AND CONTROL", f"* FORCED CODE\n{forced}\n\n* SUPPLY, BIAS AND CONTROL"
-    ) + f"""
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save v(trig) v(anode_a0)
-tran 5p {FIRST + PERIOD + 3e-9:.4e}
-wrdata {work / f"code{code}.txt"} v(trig) v(anode_a0)
-.endc
-.end
-"""
-
-
-def arbiter_deck(work, anode_points, anode_half):
-    """The arbiter alone on the anode edge recorded in the circuit, ref stepped across it."""
-    first_ref = anode_half - 1.5e-9
-    runs = []
-    for offset in REF_OFFSETS:
-        edge = anode_half + offset * 1e-12 - 50e-12
-        runs.append(
-            f"alter @vref[pwl] = [ 0 0 {first_ref:.5e} 0 {first_ref + 100e-12:.5e} {{vdd}} {first_ref + 600e-12:.5e} {{vdd}}"
-            f" {first_ref + 700e-12:.5e} 0 {edge:.5e} 0 {edge + 100e-12:.5e} {{vdd}} ]\n"
-            f"tran 2p {anode_half + 600e-12:.5e}\n"
-            f"wrdata {work / f'ref{offset}.txt'} v(ref) v(anode) v(early)\ndestroy all"
-        )
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    return f"""* arbiter flip point
-.include {os.environ["SIGNOFF_HEADER"]}
-.include {os.environ["SIGNOFF_NETLIST"]}
-* the anode replays the circuit's own edge, so the comparator's kickback onto it is left out
-Vanode anode 0 PWL({anode_points})
-Vref ref_source 0 PWL(0 0 1n 0 2n 0 3n 0 4n 0 5n 0)
-Rref ref_source ref 50
-Vdd vdd 0 {vdd}
-Vrst rst 0 0
-Xarbiter anode ref rst early vdd 0 arbiter
-Cearly early 0 5f
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{chr(10).join(runs).replace("{vdd}", str(vdd))}
-.endc
-.end
-"""
+def held_in_reset(line):
+    """A step that the co-simulated logic cannot take back is harmless while rst_n still holds it in reset."""
+    match = REVERSAL.search(line)
+    return bool(match) and float(match.group(1)) < RESET_RELEASE
 
 
 def simulate(work, name, deck):
     path = work / f"{name}.spice"
     path.write_text(deck)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True)
-    (work / f"{name}.log").write_text(result.stdout + result.stderr)
-    errors = [line for line in (result.stdout + result.stderr).splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line]
+    output = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(output)
+    errors = [line for line in output.splitlines()
+              if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line and not held_in_reset(line)]
     if result.returncode != 0 or errors:
         raise TrimError(f"{name}: ngspice failed: {(errors or ['exit ' + str(result.returncode)])[0]}")
+    return output
 
 
 # MEASUREMENTS
-def opening_delays(time, trig, anode, vdd, triggers):
-    """Gate-opening delay of the given triggers: trig at 50% on the pin to anode_a0 at 50% of vdd."""
+def opening_delays(time, trig, anode, vdd, starts):
+    """Gate-opening delay after each trigger start: trig at 50% on the pin to anode_a0 at 50% of vdd."""
     delays = []
-    for n in triggers:
-        start = FIRST + n * PERIOD
+    for start in starts:
         rise = waveform.first_crossing(time, trig, vdd / 2, "rise", start - 1e-9, "trig")
+        if np.interp(rise, time, anode) < 0.9 * vdd:
+            raise waveform.WaveformError(f"anode_a0 was not back at vdd by the trigger at {start * 1e9:.1f} ns")
         fall = waveform.first_crossing(time, anode, vdd / 2, "fall", rise, "anode_a0")
-        if fall > start + PERIOD / 2:
+        if fall > rise + 5e-9:
             raise waveform.WaveformError(f"anode_a0 did not open after the trigger at {start * 1e9:.1f} ns")
         delays.append(fall - rise)
     return delays
 
 
 def level(time, value, moment, vdd, what):
+    """A logic level at a moment, which must be within DECIDED of a rail."""
     sample = float(np.interp(moment, time, value))
-    if abs(sample - vdd / 2) < 0.3 * vdd:
-        raise waveform.WaveformError(f"{what} is undecided at {moment * 1e9:.1f} ns ({sample:.2f} V)")
+    if min(abs(sample), abs(vdd - sample)) > DECIDED * vdd:
+        raise TrimError(f"{what} is undecided at {moment * 1e9:.3f} ns ({sample:.2f} V)")
     return sample > vdd / 2
 
 
+def check_decision(early, delay, what):
+    """A decision that disagrees with a delay well away from 1.00 ns means the arbiter cannot decide yet."""
+    if abs(delay - TARGET) > AGREEMENT and early != (delay < TARGET):
+        raise TrimError(f"{what}: a {delay * 1e12:.1f} ps opening was called {'early' if early else 'late'}")
+
+
 def run_search(work, top, vdd):
-    simulate(work, "search", search_deck(work, top))
+    simulate(work, "search", fill("trim_search.spice", top, 27))
     waves = waveform.read(work / "search.txt")
     time = waves["time"]
+    signal = lambda name: waveform.signal(waves, f"v({name})")  # noqa: E731
+    starts = [SEARCH_FIRST + n * SEARCH_PERIOD for n in range(SEARCH_TRIGGERS)]
+    delays = opening_delays(time, signal("trig"), signal("anode_a0"), vdd, starts)
+    refs = waveform.crossings(time, signal("ref"), vdd / 2, "rise")
+    windows = waveform.crossings(time, signal("xdut.window"), vdd / 2, "fall")
+    if len(refs) != SEARCH_TRIGGERS:
+        raise TrimError(f"search: {len(refs)} ref edges, expected {SEARCH_TRIGGERS}")
 
-    def at(name, moment):
-        return level(time, waveform.signal(waves, f"v({name})"), moment, vdd, name)
+    decisions = []
+    for n, (start, delay, ref) in enumerate(zip(starts, delays, refs)):
+        code = sum(int(level(time, signal(f"code{k}"), start, vdd, f"code{k}")) << k for k in range(5))
+        early = level(time, signal("xdut.early"), ref + 1e-9, vdd, f"early after ref edge {n}")
+        closed = [edge for edge in windows if start < edge < start + SEARCH_PERIOD]
+        if not closed:
+            raise TrimError(f"search: the window of trigger {n} did not close before the next trigger")
+        print(f"search trigger {n}: code {code}, delay {delay * 1e12:.1f} ps, early {int(early)}")
+        check_decision(early, delay, f"search trigger {n}")
+        decisions.append((code, delay, early))
 
-    delays = opening_delays(time, waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, range(SEARCH_TRIGGERS))
-    for n, delay in enumerate(delays):
-        early = at("xdut.early", FIRST + n * PERIOD + 5e-9)
-        print(f"trial {n}: delay {delay * 1e12:.1f} ps, early {int(early)}", file=sys.stderr)
-    if not at("cal_done", time[-1]):
-        raise TrimError("the search did not finish")
-    return sum(int(at(f"code{k}", time[-1])) << k for k in range(5))
-
-
-def run_sweep(work, top, codes, vdd):
-    delays = {}
-    for code in codes:
-        simulate(work, f"code{code}", code_deck(work, top, code, vdd))
-        waves = waveform.read(work / f"code{code}.txt")
-        time = waves["time"]
-        delays[code] = opening_delays(time, waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, [1])[0]
-    return delays
+    end = time[-1]
+    done = level(time, signal("cal_done"), end, vdd, "cal_done")
+    code = sum(int(level(time, signal(f"code{k}"), end, vdd, f"code{k}")) << k for k in range(5))
+    return code, done, decisions[0]
 
 
-def run_flip(work, code, vdd):
-    """Flip point of the arbiter, anode at 50% minus ref at 50%, from a 2 ps sweep of ref."""
-    waves = waveform.read(work / f"code{code}.txt")
+def run_codes(work, top, vdd, code):
+    codes = {"untrimmed": UNTRIMMED, "longest": 0, "shortest": 31, "below": max(code - 1, 0),
+             "above": min(code + 1, 31), "settle": code, "chosen": code}
+    params = {f"code_{name}": value for name, value in codes.items()}
+    simulate(work, "codes", fill("trim_codes.spice", top, environment("SIGNOFF_TEMP"), params))
+    waves = waveform.read(work / "codes.txt")
+    starts = [CODES_FIRST + n * CODES_PERIOD for n in range(len(CODE_ORDER))]
+    delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, starts)
+    measured = {name: delay for name, delay in zip(CODE_ORDER, delays) if name not in ("dummy", "settle")}
+    return {codes[name]: delay for name, delay in measured.items()}, waves, starts[CODE_ORDER.index("chosen")]
+
+
+def anode_replay(work, waves, start, vdd):
+    """anode_a0 at the chosen code as a PWL source, its 50% point moved to ANODE_HALF."""
     time, anode = waves["time"], waveform.signal(waves, "v(anode_a0)")
-    anode_half = waveform.first_crossing(time, anode, vdd / 2, "fall", FIRST + PERIOD, "anode_a0")
-    window = (time > anode_half - 2e-9) & (time < anode_half + 1e-9)
-    start = time[window][0]
-    points = "\n+ ".join(f"{t - start + 1e-9:.6e} {v:.6f}" for t, v in zip(time[window], anode[window]))
-    anode_half = anode_half - start + 1e-9
-    simulate(work, "arbiter", arbiter_deck(work, f"0 {anode[window][0]:.6f}\n+ {points}", anode_half))
-    points = []
-    for offset in REF_OFFSETS:
-        run = waveform.read(work / f"ref{offset}.txt")
-        t, ref, early = run["time"], waveform.signal(run, "v(ref)"), waveform.signal(run, "v(early)")
-        ref_half = waveform.crossings(t, ref, vdd / 2, "rise")
-        if len(ref_half) != 2:
-            raise waveform.WaveformError(f"ref offset {offset} ps: expected two ref edges")
-        if level(t, early, ref_half[0] + 1e-9, vdd, "early after the first ref edge"):
-            raise TrimError("the arbiter called a high anode early")
-        late_half = waveform.first_crossing(t, waveform.signal(run, "v(anode)"), vdd / 2, "fall", 0, "anode")
-        points.append((late_half - ref_half[1], level(t, early, t[-1], vdd, "early")))
-    flips = [(a[0] + b[0]) / 2 for a, b in zip(points, points[1:]) if a[1] != b[1]]
-    if len(flips) != 1:
-        raise TrimError(f"the arbiter flipped {len(flips)} times across the ref sweep")
-    return flips[0]
+    half = waveform.first_crossing(time, anode, vdd / 2, "fall", start, "anode_a0")
+    window = (time > half - 1.55e-9) & (time < half + 1.4e-9)
+    shifted = time[window] - half + ANODE_HALF
+    points = "\n+ ".join(f"{t:.6e} {v:.6f}" for t, v in zip(shifted, anode[window]))
+    (work / "anode_edge.spice").write_text(
+        f".param thalf={ANODE_HALF:.4e}\nVanode anode 0 PWL(0 {anode[window][0]:.6f}\n+ {points})\n")
+
+
+def flip_point(output):
+    """Flip point from the bisection lines of trim_arbiter.spice: the anode's 50% time minus ref's 50% time halfway
+    between the latest offset called early and the earliest called late."""
+    steps = [[float(word) for word in line.split()[1:]] for line in output.splitlines() if line.startswith("bisect ")]
+    if len(steps) != BISECTION_STEPS or any(len(step) != 6 for step in steps):
+        raise TrimError(f"arbiter: {len(steps)} complete bisection steps, expected {BISECTION_STEPS}")
+    early_side, late_side = [], []
+    for offset, first_ref, second_ref, first_early, second_early, supply in steps:
+        for value, what in ((first_early, "the first ref edge"), (second_early, "the second ref edge")):
+            if min(abs(value), abs(supply - value)) > DECIDED * supply:
+                raise TrimError(f"arbiter: early undecided 1 ns after {what} at offset {offset * 1e12:.2f} ps ({value:.2f} V)")
+        if first_early > supply / 2:
+            raise TrimError("arbiter: a high anode was called early")
+        (early_side if second_early > supply / 2 else late_side).append(ANODE_HALF - second_ref)
+    if not steps[0][4] > steps[0][5] / 2 or steps[1][4] > steps[1][5] / 2:
+        raise TrimError(f"arbiter: the flip point is outside {BRACKET[0] * 1e12:.0f} to {BRACKET[1] * 1e12:.0f} ps")
+    if max(early_side) > min(late_side):
+        raise TrimError("arbiter: early and late decisions overlap")
+    return (max(early_side) + min(late_side)) / 2
+
+
+def run_flip(work):
+    return flip_point(simulate(work, "arbiter", fill("trim_arbiter.spice", "", environment("SIGNOFF_TEMP"))))
 
 
 def main():
@@ -270,24 +219,33 @@ def main():
     vdd = waveform.supply()
     cells = ROOT / "cells"
     search_top = resolve(cells / "meagate.spice", work)
-    sweep_top = work / "meagate.forced.spice"
-    sweep_top.write_text(search_top.read_text().replace(
-        f".include {work / 'trim_logic.resolved.spice'}", f".include {forced_logic(work)}"))
+    forced_top = work / "meagate.forced.spice"
+    forced_top.write_text(search_top.read_text().replace(
+        f".include {work / 'trim_logic.resolved.spice'}", f".include {ROOT / 'benches/trim_forced.spice'}"))
+    if forced_top.read_text() == search_top.read_text():
+        raise TrimError("the forced trim logic did not replace the search logic")
 
-    code = run_search(work, search_top, vdd)
-    neighbours = [c for c in (code - 1, code, code + 1) if 0 <= c <= 31]
-    codes = sorted(set([UNTRIMMED, 0, 31] + neighbours))
-    delays = run_sweep(work, sweep_top, codes, vdd)
-    flip = run_flip(work, code, vdd)
+    code, done, (first_code, first_delay, first_early) = run_search(work, search_top, vdd)
+    waveform.report("first_delay_ps", first_delay * 1e12)
+    waveform.report("first_early", int(first_early))
+    waveform.report("first_code", first_code)
+    waveform.report("code", code)
+    waveform.report("cal_done", int(done))
+    if not done:
+        raise TrimError("the search did not raise cal_done")
+
+    delays, waves, chosen_start = run_codes(work, forced_top, vdd, code)
+    anode_replay(work, waves, chosen_start, vdd)
+    flip = run_flip(work)
 
     waveform.report("untrimmed_ps", delays[UNTRIMMED] * 1e12)
-    waveform.report("code", code)
     waveform.report("error_ps", abs(delays[code] - TARGET) * 1e12)
     for name, neighbour in (("below", code - 1), ("chosen", code), ("above", code + 1)):
         if neighbour in delays:
             waveform.report(f"delay_{name}_ps", delays[neighbour] * 1e12)
     waveform.report("d0_ps", delays[0] * 1e12)
     waveform.report("d31_ps", delays[31] * 1e12)
+    neighbours = sorted(c for c in (code - 1, code, code + 1) if c in delays)
     straddle = [abs(delays[a] - delays[a + 1]) for a in neighbours[:-1]
                 if min(delays[a], delays[a + 1]) <= TARGET <= max(delays[a], delays[a + 1])]
     local = [abs(delays[a] - delays[a + 1]) for a in neighbours[:-1]]
@@ -298,6 +256,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except (TrimError, waveform.WaveformError, KeyError, OSError) as error:
+    except (TrimError, waveform.WaveformError, KeyError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

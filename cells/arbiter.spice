@@ -5,26 +5,33 @@
 Xupper vdd mid vss sky130_fd_pr__res_high_po_0p35 l=150 $ 300 um of poly in all, 6 uA
 Xmiddle mid ref_level vss sky130_fd_pr__res_high_po_0p35 l=18 $ ref_level at 0.44 vdd centres the flip point over the corners
 Xlower ref_level vss vss sky130_fd_pr__res_high_po_0p35 l=132
-XMmid_cap vss mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ absorbs the kickback of each decision
+* mid is decoupled to both rails alike, so it follows vdd/2 through the supply ramp instead of settling for tens of ns
+XCmid_upper vdd mid sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ with the lower one, absorbs the kickback of each decision
+XCmid_lower mid vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * COMPARATOR
 * ref clocks the tail and the precharge directly, since any buffer delay on ref shifts the decision
 XMtail tail ref vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns on early in the edge of ref, so the decision centres near its 50% point
 XMin_anode late_side anode tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ low threshold for overdrive at 1.62 V; 0.9 um2 for the mismatch budget
 XMin_mid early_side mid tail vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMlatch_late late_n early_n late_side vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlatch_early early_n late_n early_side vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMload_late late_n early_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMload_early early_n late_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* low-threshold latch devices, because near a balanced start at ss 1.62 V both outputs hang near 0.8 V, where
+* standard devices barely conduct, and early then took over 1 ns to reach a rail
+XMlatch_late late_n early_n late_side vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the lvt pfets below need l=0.35
+XMlatch_early early_n late_n early_side vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_late late_n early_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMload_early early_n late_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMreset_late late_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ strong, so the release of the precharge sets when the outputs start to fall
 XMreset_early early_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the inner nodes are reset too, because a side whose input is off otherwise shares its stale charge with its output
+XMreset_late_side late_side ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMreset_early_side early_side ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * SLOPE PAIR
 * ref against ref_level adds ref's rise to the late side while the comparator resolves, so a slow corner's
 * later decision is offset by ref's rise in the meantime. The pair's current runs through a device gated by
 * the anode, so ref cannot outvote an anode that is already low.
-XMslope_ref late_side ref slope_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weight of ref's rise against the anode's fall
-XMslope_level early_side ref_level slope_tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMslope_ref late_side ref slope_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weight of ref's rise against the anode's fall
+XMslope_level early_side ref_level slope_tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMslope_limit slope_tail anode slope_switch vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ sets the pair's current; narrower leaves ss_cold late
 XMslope_switch slope_switch ref vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so the limit device alone sets the current
 
