@@ -32,8 +32,6 @@ BRACKET = (-100e-12, 100e-12)  # the first two offsets of trim_arbiter.spice
 BISECTION_STEPS = 14
 DECIDED = 0.1  # early must be within this fraction of vdd from a rail 1 ns after a ref edge
 AGREEMENT = 40e-12  # a decision on a gate further than this from 1.00 ns must be the right one
-RESET_RELEASE = 25e-9  # rst_n rises in trim_search.spice
-REVERSAL = re.compile(r"time reversal \(([-+.\deE]+)->")
 
 
 class TrimError(RuntimeError):
@@ -88,12 +86,6 @@ def fill(deck, top, temperature, params=None):
     return text
 
 
-def held_in_reset(line):
-    """A step that the co-simulated logic cannot take back is harmless while rst_n still holds it in reset."""
-    match = REVERSAL.search(line)
-    return bool(match) and float(match.group(1)) < RESET_RELEASE
-
-
 def simulate(work, name, deck):
     path = work / f"{name}.spice"
     path.write_text(deck)
@@ -101,7 +93,7 @@ def simulate(work, name, deck):
     output = result.stdout + result.stderr
     (work / f"{name}.log").write_text(output)
     errors = [line for line in output.splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line and not held_in_reset(line)]
+              if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line]
     if result.returncode != 0 or errors:
         raise TrimError(f"{name}: ngspice failed: {(errors or ['exit ' + str(result.returncode)])[0]}")
     return output

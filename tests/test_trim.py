@@ -11,15 +11,6 @@ NS = 1e-9
 VDD = 1.8
 
 
-def test_reversal_before_reset_release_is_tolerated():
-    assert trim.held_in_reset("Error: time reversal (2.721e-09->2.715512585e-09) in Icarus Shim VPI!")
-
-
-def test_reversal_after_reset_release_fails():
-    assert not trim.held_in_reset("Error: time reversal (4.1e-08->4.09e-08) in Icarus Shim VPI!")
-    assert not trim.held_in_reset("Error: singular matrix")
-
-
 def test_level_reads_both_rails():
     time = np.linspace(0, 2 * NS, 201)
     value = ramp(time, 1 * NS, 0.01 * NS, 0.0, VDD)
