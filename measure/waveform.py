@@ -51,7 +51,7 @@ def node(pixel, side, name):
 
 def held_gate(pixel, side):
     """The held pull-up gate of the driver of side a or b in pixel i of the top cell."""
-    return f"xdut.xpixel{pixel}.xdriver_{side}.pug"
+    return f"xdut.xpixel{pixel}.xdriver_{side}_pug"
 
 
 SIDES = [(pixel, side) for pixel in range(8) for side in "ab"]

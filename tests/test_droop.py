@@ -17,7 +17,7 @@ def window(tmp_path, sag, worst=(0, "a"), with_close=True):
     for pixel, side in SIDES:
         drop = sag if (pixel, side) == worst else 0.01
         held = VDD - ramp(TIME, 2.2 * NS, 11 * NS, 0.0, drop)
-        signals[f"xdut.xpixel{pixel}.xdriver_{side}.pug"] = np.where(TIME > 14.5 * NS, 0.0, held)
+        signals[f"xdut.xpixel{pixel}.xdriver_{side}_pug"] = np.where(TIME > 14.5 * NS, 0.0, held)
     write_table(tmp_path / "droop.txt", TIME, signals)
     return read(tmp_path / "droop.txt")
 
