@@ -15,6 +15,25 @@ runs of the block named, unless a sign-off run is named.
   switches. The AOI21 and the tree gates use two mirrored stacks, so either input sees the same load. The position
   skew of the tree fell from 24 ps to zero with nominal devices.
 
+## Keeper and the drawn pixel
+
+- **A keeper of 0.42/1 sank 44 to 65 uA.** A 1 mA SPAD then held its anode well below V_EX. The keeper is now
+  0.42/2 and sinks 21, 27 and 33 uA at ss_cold, tt and ff_hot, so a 1 mA SPAD lifts its anode to 1.45 to 1.47 V. In a
+  one-pixel scratch deck with ideal kick and pd edges, kick ending at the 2% point, the anode sat 19 to 24 mV above
+  ground at off's release and stayed there to the window's end.
+- **The drawn s net carried 9.1 fF against the 1.8 fF estimate.** off's margin over the senses fell from +173 ps to
+  -82 ps at tt and to -111 ps at ss_cold, in `edge` on the extracted pixel. Long parallel first-metal stubs and devices
+  set away from the routing channel caused it. A 0.4 um stub pitch, devices against the channel and gate contacts over
+  the rail contacts brought s to 7.3 fF, and widening the sense boost pair from 0.84 to 1.5 um gave +179 ps at tt,
+  +242 at ss_cold and +165 at ff_hot. Extra empty tracks beside s were tried first and made it worse (-26 ps at tt).
+- **The extracted pixel is not fully symmetric.** At tt, s_a reaches 90% about 43 ps after s_b at an opening, from
+  stub lengths and coupling to pre_n. The detection skew of A against B stays at 14.6 ps.
+- **The row wires counted twice once the pixel was drawn.** The drawn pixel's row tracks cross its whole 44 um, so
+  only about 46 um of the 400 um row is left to estimate; the 60 fF row loads became 8 fF.
+- **The SPAD model's avalanche no longer stops on its own.** With a keeper above the model's 20 uA stop current, the
+  avalanche runs at the keeper's current until the close. This is the bench model's limit, not the pixel's.
+- **The pixel_edge deck's `.meas` lines failed on a second evaluation.** The measures moved into the control section.
+
 ## Window and hold-off
 
 - **Window spread of 15% over the corners.** The MOS ramp capacitor swept through its non-linear region from 0 V.
@@ -61,12 +80,35 @@ runs of the block named, unless a sign-off run is named.
 - **The trim logic stayed unknown after the supply ramp.** rst_n held low from t=0 gave no edge. The logic's reset is
   taken after the standard-cell inverter, which ramps with the supply.
 
+- **The arbiter called an anode that had already fallen late.** At ss 1.62 V 27 C an anode 50 to 170 ps ahead of
+  ref gave early = 0. The inner node on the side whose input was off kept stale charge and shared it with its output.
+  Reset pfets now precharge both inner nodes.
+- **The first decision after the supply ramp called a 984.8 ps opening late at tt (C8).** The mid reference had its
+  capacitor only to ground, through about 70 kohm, so it was still at 0.55 V 7 ns after the ramp at ss 1.62 V. Two MIM
+  capacitors, one to each rail, put it at 0.77 V 1 ns after the ramp, and the first decision at tt is now right
+  (early at 981.3 ps).
+- **The arbiter hung near 0.8 V for about 600 ps near its flip point at ss 1.62 V 27 C.** Low-threshold latch devices
+  bring every bisection step within 10% of a rail 0.8 ns after ref at 27 C. At ss_cold, -20 C, an anode within about
+  0.1 ps of the flip point still leaves early undecided 1 ns after ref.
+- **The opening moved by up to 40 ps after a code change.** Switched-out legs fell to ground and kicked ibias when
+  switched back in. Parking them on vdd through a copy of their switch brings this to 4 ps or less.
+- **A 16 or 18 ns search period was too short at ss 1.62 V.** anode_a0 reaches 88% of vdd only 4.4 ns after the
+  window closes. The search runs at 20 ns, and the bench checks the anode at every trigger.
+- **One measurement per code depended on the code before it.** At ff_hot 27 C code 8 measured 997.9 ps after a period
+  at code 31 and 1005.4 ps after one at code 9. The chosen code now runs twice and is measured the second time.
+- **top_typ was voided by a time reversal of the co-simulated logic at a 50 ps largest step.** The reset crossed its
+  mid-supply bridge threshold in the middle of the supply ramp. The reset bridge now samples at 50 mV, at the quiet
+  start of the ramp.
+
 ## Trigger input
 
 - **Trigger to trig_early 180 ps at tt.** The latch drove a two-inverter buffer. The latch's output NAND now drives the
   40 fF load directly, and the delay is 136 ps.
 
 ## Whole circuit
+
+- **The detect deck stopped with a time reversal of the co-simulated logic under a 50 ps largest step.** It runs with
+  the print step as its largest step.
 
 - **Timestep too small at a SPAD cathode in the second period.** The trapezoidal rule rang on the avalanche source's
   sharp turn-on. Every bench runs with `method=gear`.
