@@ -127,3 +127,11 @@ runs of the block named, unless a sign-off run is named.
   guessing a decision. The fix belongs with a faster precharge at ss.
 - **pixel_mc sample 36 gives no value.** Its re-arm is cut short by the window's close, and the photon-to-re-armed
   measurement has no off fall to find. The measurement should skip a re-arm that the close cuts short.
+
+## Simulation time
+
+- **Every deck's `tran` step also set its largest internal step (5 to 10 ps), and CI took 4,409 s.** Each transient
+  now has a largest step of 50 ps apart from its print step. On `edge` at ss_cold with the same circuit
+  (`signoff sim signoff/meagate.toml edge --corner ss_cold -j 1`), fall_ps was 246.66 ps with a 5 ps step in 80.0 CPU
+  seconds, 248.25 ps with 30 ps in 29.3 s, and 248.50 ps with 50 ps in 29.3 s: the 50 ps step moves the figure by
+  1.84 ps. The co-simulated trim logic cannot follow a rejected step in the detect deck, which keeps its print step.
