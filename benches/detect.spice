@@ -2,6 +2,7 @@ meagate detection of a weak SPAD, one photon after off's release
 .include ../benches/spad.spice
 .include ../cells/meagate.spice
 .include fixture.spice
+.include idle.spice
 .include dark.spice
 .param tfirst=16n period=25n twidth=4n
 .param tphoton=3n
