@@ -30,10 +30,18 @@ Vholdoff holdoff_pin 0 PWL(0 {vdd} 0.8n {vdd} 0.9n 0 5n 0 5.1n {vdd} 12.9n {vdd}
 + 35n 0 35.1n {vdd} 37n {vdd} 37.1n 0
 + 40n 0 40.1n {vdd} 42n {vdd} 42.1n 0)
 Rholdoff holdoff_pin holdoff 50
+* prearm rises 1 ns before each end of the hold-off and falls 200 ps after it, as the hold-off's early trip does
+Vprearm prearm_pin 0 PWL(0 0 11.9n 0 12n {vdd} 13.1n {vdd} 13.2n 0
++ 21n 0 21.1n {vdd} 22.2n {vdd} 22.3n 0
++ 26n 0 26.1n {vdd} 27.2n {vdd} 27.3n 0
++ 31n 0 31.1n {vdd} 32.2n {vdd} 32.3n 0
++ 36n 0 36.1n {vdd} 37.2n {vdd} 37.3n 0
++ 41n 0 41.1n {vdd} 42.2n {vdd} 42.3n 0)
+Rprearm prearm_pin prearm 50
 
 * SEQUENCER AND ROW
 Xtrigger trig window trig_early vdd 0 trigger
-Xsequencer trig_early open window holdoff holdoff kick pd pre_n rel off vdd 0 sequencer
+Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd 0 sequencer
 Ctrig_early trig_early 0 15f
 Ckick kick 0 60f
 Cpd pd 0 60f

@@ -2,8 +2,9 @@
 
 .subckt monostable in clear ibias out prearm vdd vss timing=12
 * ramp capacitor and charge current from the time in ns at tt, fitted at 7.4 and 12 ns
+* The early trip's gate adds to the ramp, so the charge current grows by a factor refitted at both times.
 .param cap_w={0.6 + 0.435*(timing - 7.4)}
-.param charge_w={6*(1.527 - 0.00674*(timing - 7.4))}
+.param charge_w={6*(1.527 - 0.00674*(timing - 7.4))*(1.856 - 0.0811*(timing - 7.4))}
 * BIAS
 * The bias block draws a copy of the delay line's 10 uA out of ibias, so the mirror is one pfet diode. Short channels
 * keep the gate area on ibias small enough for the node to settle within a few ns of a fast supply ramp.
@@ -25,9 +26,9 @@ Xtimeout trip_n timeout vdd vss inv wn=0.42 wp=0.84
 Xd1 in d1 vdd vss inv wn=0.42 wp=0.84 l=0.3
 Xd2 d1 d2 vdd vss inv wn=0.42 wp=0.84 l=0.3
 Xd3 d2 d3 vdd vss inv wn=0.42 wp=0.84 l=0.3
-XMsa set_n in sa vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.13 pd=2.26 ps=1.14
-XMsb sa d3 sb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.13 pd=1.14 ps=1.14
-XMsc sb reset_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.13 as=0.24 pd=1.14 ps=2.26
+XMsa set_n in sa vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.25 pd=3.94 ps=1.98
+XMsb sa d3 sb vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.25 pd=1.98 ps=1.98
+XMsc sb reset_n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.25 as=0.49 pd=1.98 ps=3.94
 XMpa set_n in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpb set_n d3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMpc set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -35,14 +36,23 @@ XMpc set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * LATCH
 * The set is gated by reset_n, so clear and the timeout win over a rising input.
 Xreset timeout clear reset_n vdd vss nor2
-Xq set_n qb q vdd vss nand2
+Xq set_n qb q vdd vss nand2 wn=1.68 wp=2.52 $ the set path is part of photon to re-armed
 Xqb reset_n q qb vdd vss nand2
 * qb rides up with the supply, so the latch powers up reset and the group stays closed
 XMpower_up vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF of gate to vdd
 Xidle q idle vdd vss inv wn=0.84 wp=0.84
 
 * OUTPUT BUFFER
-Xb1 q qn vdd vss inv wn=0.84 wp=1.68
-Xb2 qn out vdd vss inv wn=2.52 wp=5.04
-Xprearm qn prearm vdd vss inv $ first cut: no second trip yet
+Xb1 q qn vdd vss inv wn=1.68 wp=3.36
+Xb2 qn out vdd vss inv wn=4.2 wp=8.4 $ about 40 um of gate in the sequencer
+
+* EARLY TRIP
+* A copy of the trip nfet against a third of its load current trips about 1 ns ahead of the timeout at every corner.
+* prearm is held until two gates after the latch resets, so it overlaps the fall of out in the sequencer.
+XMtrip_early early_n ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the trip nfet's size, so the lead tracks it
+XMload_early early_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMearly_reset early_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears the early trip as the latch resets, ahead of the ramp's dump
+Xq_late1 qn q_late1 vdd vss inv
+Xq_late2 q_late1 q_late2 vdd vss inv
+Xprearm early_n q_late2 prearm vdd vss nor2
 .ends monostable

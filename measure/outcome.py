@@ -68,20 +68,28 @@ def pulses(time, value, vdd, start=0.0):
 
 
 def timing(waves, vdd, photons, prefix=""):
-    """Window and hold-off lengths, photon to re-armed, and anode_a0 armed to off released, in each period."""
+    """Window and hold-off lengths, photon to re-armed, and anode_a0 armed to off released, in each period.
+
+    A re-arm that the window's close cuts short, with off still high when the window ends, has no photon-to-re-armed
+    time. It is counted in rearm_cut_short instead.
+    """
     time = signal(waves, "time")
     start = first_crossing(time, signal(waves, "trig"), 0.5 * vdd, "rise", 0.0, "trig")
     off = signal(waves, prefix + "off")
     windows = pulses(time, signal(waves, prefix + "window"), vdd, start)
     holdoffs = pulses(time, signal(waves, prefix + "holdoff"), vdd, start)
     found = {"window_ns": [(fall - rise) * 1e9 for rise, fall in windows],
-             "holdoff_ns": [(fall - rise) * 1e9 for rise, fall in holdoffs], "rearm_ns": [], "off_delay_ps": []}
+             "holdoff_ns": [(fall - rise) * 1e9 for rise, fall in holdoffs], "rearm_ns": [], "off_delay_ps": [],
+             "rearm_cut_short": 0}
     for rise, fall in holdoffs:
         cause = [photon.time for photon in photons if photon.time <= rise]
         inside = [window for window in windows if window[0] < fall < window[1]]
         if cause and inside:
-            released = first_crossing(time, off, 0.5 * vdd, "fall", fall, "off after the re-arm")
-            found["rearm_ns"].append((released - cause[-1]) * 1e9)
+            released = [edge for edge in crossings(time, off, 0.5 * vdd, "fall", fall) if edge < inside[0][1]]
+            if released:
+                found["rearm_ns"].append((released[0] - cause[-1]) * 1e9)
+            else:
+                found["rearm_cut_short"] += 1
     anode = signal(waves, "anode_a0")
     for rise, _ in windows:
         armed = first_crossing(time, anode, 0.5 * vdd, "fall", rise - 1e-9, "anode_a0")

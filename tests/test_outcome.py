@@ -81,3 +81,53 @@ def test_outputs_are_judged_once_the_supply_is_in_range(tmp_path):
     assert ramping == pytest.approx([3.525 * NS], abs=2e-12)
     assert unexplained == pytest.approx([12.025 * NS], abs=2e-12)
     assert photons[0].outcome == "ok"
+
+
+def pulse(time, rise, fall, vdd=1.8):
+    return ramp(time, rise * NS, 0.1 * NS, 0.0, vdd) - ramp(time, fall * NS, 0.1 * NS, 0.0, vdd)
+
+
+def period(off_fall):
+    """One period: trig at 1 ns, a window from 2 to 14 ns, a photon at 4.5 ns closing the group, a hold-off to 12.5 ns,
+    off released at 2.5 ns and again at off_fall, and anode_a0 armed at 2.2 ns."""
+    time = np.linspace(0, 30 * NS, 30001)
+    off = 1.8 - pulse(time, 2.5, 4.8) - pulse(time, off_fall, 40)
+    return {"time": time, "trig": pulse(time, 1, 5), "window": pulse(time, 2, 14), "holdoff": pulse(time, 4.9, 12.5),
+            "off": off, "anode_a0": 1.8 - pulse(time, 2.15, 40)}
+
+
+def test_rearm_is_timed_from_its_photon():
+    from measure.outcome import timing
+
+    found = timing(period(13.0), 1.8, photons((4.5, True)))
+    assert found["rearm_ns"] == pytest.approx([13.05 - 4.5], abs=1e-3)
+    assert found["holdoff_ns"] == pytest.approx([7.6], abs=1e-3)
+    assert found["window_ns"] == pytest.approx([12.0], abs=1e-3)
+    assert found["off_delay_ps"] == pytest.approx([350.0], abs=1.0)
+    assert found["rearm_cut_short"] == 0
+
+
+def test_rearm_cut_short_by_the_close_is_skipped():
+    from measure.outcome import timing
+
+    found = timing(period(28.0), 1.8, photons((4.5, True)))
+    assert found["rearm_ns"] == []
+    assert found["rearm_cut_short"] == 1
+
+
+def test_timing_without_off_fails():
+    from measure.outcome import timing
+
+    waves = period(13.0)
+    del waves["off"]
+    with pytest.raises(WaveformError):
+        timing(waves, 1.8, photons((4.5, True)))
+
+
+def test_timing_with_a_flat_trigger_fails():
+    from measure.outcome import timing
+
+    waves = period(13.0)
+    waves["trig"] = np.zeros_like(waves["time"])
+    with pytest.raises(WaveformError):
+        timing(waves, 1.8, photons((4.5, True)))
