@@ -49,6 +49,12 @@ Cpre_n pre_n 0 60f
 Crel rel 0 60f
 Coff off 0 60f
 
+* HELD GATES AFTER A CLOSE
+* The operating point leaves the held pull-up gates floating, so they start low, as the last close leaves them.
+.ic v(xpixel0.xdriver_a.pug)=0 v(xpixel0.xdriver_b.pug)=0 v(xpixel1.xdriver_a.pug)=0 v(xpixel1.xdriver_b.pug)=0 v(xpixel2.xdriver_a.pug)=0 v(xpixel2.xdriver_b.pug)=0 v(xpixel3.xdriver_a.pug)=0
++ v(xpixel3.xdriver_b.pug)=0 v(xpixel4.xdriver_a.pug)=0 v(xpixel4.xdriver_b.pug)=0 v(xpixel5.xdriver_a.pug)=0 v(xpixel5.xdriver_b.pug)=0 v(xpixel6.xdriver_a.pug)=0 v(xpixel6.xdriver_b.pug)=0 v(xpixel7.xdriver_a.pug)=0 v(xpixel7.xdriver_b.pug)=0
+.ic v(xsequencer.xreplica.pug)=0 v(xsequencer.pug_copy)=0
+
 * PIXELS
 * Each anode carries the SPAD's 150 fF junction to its cathode, an AC ground. No photon arrives.
 Xpixel0 anode_a0 anode_b0 kick pd pre_n rel off hit0 vdd 0 pixel
@@ -86,7 +92,7 @@ Chit7 hit7 0 5f
 
 .control
 set num_threads=1
-save v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(pd) v(pre_n) v(rel) v(off)
+save v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a.pug) v(xpixel0.xdriver_b.pug) v(xpixel1.xdriver_a.pug) v(xpixel1.xdriver_b.pug)
 + v(xpixel2.xdriver_a.pug) v(xpixel2.xdriver_b.pug) v(xpixel3.xdriver_a.pug) v(xpixel3.xdriver_b.pug)
 + v(xpixel4.xdriver_a.pug) v(xpixel4.xdriver_b.pug) v(xpixel5.xdriver_a.pug) v(xpixel5.xdriver_b.pug)
@@ -98,7 +104,7 @@ save v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(pd) v(pre_n) v(rel) 
 tran 2p 45n
 set wr_singlescale
 set wr_vecnames
-wrdata deadtime.txt v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(pd) v(pre_n) v(rel) v(off)
+wrdata deadtime.txt v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a.pug) v(xpixel0.xdriver_b.pug) v(xpixel1.xdriver_a.pug) v(xpixel1.xdriver_b.pug)
 + v(xpixel2.xdriver_a.pug) v(xpixel2.xdriver_b.pug) v(xpixel3.xdriver_a.pug) v(xpixel3.xdriver_b.pug)
 + v(xpixel4.xdriver_a.pug) v(xpixel4.xdriver_b.pug) v(xpixel5.xdriver_a.pug) v(xpixel5.xdriver_b.pug)

@@ -21,6 +21,7 @@ XCramp ramp vdd ramp ramp sky130_fd_pr__pfet_01v8 w={cap_w} l=4 ad={0.29*cap_w} 
 XMdump ramp idle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtrip trip_n ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ large gate on purpose, see above
 Xtimeout trip_n timeout vdd vss inv wn=0.42 wp=0.84
+XMtrip_reset trip_n q_late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ ends the timeout soon after the latch resets
 
 * RISING-EDGE SET
 Xd1 in d1 vdd vss inv wn=0.42 wp=0.84 l=0.3
@@ -36,22 +37,22 @@ XMpc set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * LATCH
 * The set is gated by reset_n, so clear and the timeout win over a rising input.
 Xreset timeout clear reset_n vdd vss nor2
-Xq set_n qb q vdd vss nand2 wn=1.68 wp=2.52 $ the set path is part of photon to re-armed
+Xq set_n qb q vdd vss nand2
 Xqb reset_n q qb vdd vss nand2
 * qb rides up with the supply, so the latch powers up reset and the group stays closed
 XMpower_up vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF of gate to vdd
 Xidle q idle vdd vss inv wn=0.84 wp=0.84
 
 * OUTPUT BUFFER
-Xb1 q qn vdd vss inv wn=1.68 wp=3.36
-Xb2 qn out vdd vss inv wn=4.2 wp=8.4 $ about 40 um of gate in the sequencer
+Xb1 q qn vdd vss inv wn=1.26 wp=2.52
+Xb2 qn out vdd vss inv wn=4.2 wp=8.4 $ window drives about 40 um of gate in the sequencer
 
 * EARLY TRIP
 * A copy of the trip nfet against a third of its load current trips about 1 ns ahead of the timeout at every corner.
 * prearm is held until two gates after the latch resets, so it overlaps the fall of out in the sequencer.
 XMtrip_early early_n ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the trip nfet's size, so the lead tracks it
 XMload_early early_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMearly_reset early_n q vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears the early trip as the latch resets, ahead of the ramp's dump
+XMearly_reset early_n q_late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears the early trip ahead of the ramp's dump
 Xq_late1 qn q_late1 vdd vss inv
 Xq_late2 q_late1 q_late2 vdd vss inv
 Xprearm early_n q_late2 prearm vdd vss nor2

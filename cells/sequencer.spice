@@ -11,8 +11,8 @@ Xhold_n holdoff hold_n vdd vss inv wn=4.2 wp=8.4 $ starts a re-arm: pd_n, pre_n 
 * opening and the re-arm reach kick through two gates, and the close reaches pd_n in one, so no input waits for a
 * request signal of its own.
 XMset_open pd_n open set_foot vss sky130_fd_pr__nfet_01v8 w=10.08 l=0.15 ad=2.92 as=1.46 pd=20.74 ps=10.38 $ the opening, nearest the output
-XMset_window pd_n window rearm_foot vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=1.26 pd=17.38 ps=8.7
-XMset_hold rearm_foot hold_n set_foot vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=1.26 as=1.26 pd=8.7 ps=8.7
+XMset_hold pd_n hold_n rearm_foot vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=2.44 as=1.26 pd=17.38 ps=8.7 $ the re-arm, nearest the output
+XMset_window rearm_foot window set_foot vss sky130_fd_pr__nfet_01v8 w=8.4 l=0.15 ad=1.26 as=1.26 pd=8.7 ps=8.7
 XMset_ready set_foot ready vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ the interlock, settled long before open
 XMclear_ready pd_n ready vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XMclear_open pd_n open clear_mid vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.49 pd=7.3 ps=3.94
@@ -82,20 +82,22 @@ XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0
 * sense load as in a pixel, the tree input and 12 um of wire, with the detector in place of one tree input nfet and
 * part of its pfet
 XMload_n1 vss replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMload_p vdd replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the tree input's pfet is 0.42 um wider than the detector's
+XMload_p vdd replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Cload replica_s vss 1.8f
 
 * KICK END
-* kick ends once the replica is within 2% of ground. The trip low is near 0.3 V, and the chain after it covers the
-* rest of the fall with the capacitor's high corner.
-Xanode_low replica anode_low vdd vss inv wn=4.2 wp=0.84 $ trips low
+* kick ends once the replica is within 2% of ground. anode_low trips between 0.1 and 0.3 V over the corners, and the
+* gates after it cover the rest of the fall with the capacitor's high corner.
+Xanode_low replica anode_low vdd vss inv wn=4.2 wp=1.26 $ trips low
 Xend1 anode_low end1 vdd vss inv wn=2.1 wp=4.2
 Xend2 end1 kick_end vdd vss inv wn=6.3 wp=14.7
 
 * OFF
 * off is released once the replica sense is above 90% of vdd, and rises in one gate at the close, ahead of pd and kick.
+* The replica's capacitor at its high corner sets the margin over the real senses: about 30 ps at ff_hot and 150 ps
+* at ss_cold.
 XMsense_high_n sense_high_n replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMsense_high_p sense_high_n replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long pfet, trips high
+XMsense_high_p sense_high_n replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xsense_ok sense_high_n sense_ok vdd vss inv wn=1.26 wp=3.78
 XMoff_nsense off sense_ok off_a vss sky130_fd_pr__nfet_01v8 w=14.7 l=0.15 ad=4.26 as=2.13 pd=30 ps=15.1 $ the release, nearest the output
 XMoff_ntrig off_a trig_early vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=0.91 as=1.83 pd=6.59 ps=13.18
