@@ -26,13 +26,15 @@ XMkick_npd kick pd_n vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.6
 XMkick_nend kick kick_end vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78 $ a fast end, so a photon during kick is reported early
 
 * PRECHARGE SEEN
-* pug_copy is a driver's pull-up gate with its own precharge and release devices. Its precharge pfet is twice the
-* driver's, so ready rises before the row's pull-up gates reach vdd - 0.3 V. Its release nfet is half the driver's,
-* so the row's pull-up gates are lower than pug_copy when rel ends.
-XMcopy_pre pug_copy pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* pug_copy is a driver's pull-up gate with its own precharge and release devices, and twice its capacitance. Its
+* precharge pfet is four times the driver's, so ready rises before the row's pull-up gates reach vdd - 0.3 V. Its
+* release nfet is half the driver's, so the row's pull-up gates are well below pug_copy when rel ends.
+XMcopy_pre pug_copy pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
 XMcopy_rel pug_copy rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcopy_hold vss pug_copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcopy_up vdd pug_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pull-up's gate
+* pug_copy rides up with the supply, so rel pulses once at power-up and the pull-up gates start low
+XMcopy_power_up vdd pug_copy vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=1 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ about 22 fF of gate to vdd
 Xready_n pug_copy ready_n vdd vss inv wn=0.84 wp=2.52 $ trips high
 Xready ready_n ready vdd vss inv wn=2.1 wp=6.3
 Xpug_low pug_copy pug_low vdd vss inv wn=1.68 wp=0.42 $ trips low, so rel holds until the pull-up gates are well down
