@@ -20,7 +20,8 @@ Rcode code_pin code 50
 
 * WINDOW, HOLD-OFF AND PRE-ARM
 * The window opens 2.5 ns after each trigger, after the slowest opening, and lasts 12 ns. The first period closes on
-* a hold-off at 6 ns, pre-arms 1 ns before the hold-off's end at 13.4 ns, re-arms and closes at 16.5 ns.
+* a hold-off at 6 ns, re-arms at its end at 13.4 ns and closes at 16.5 ns. prearm rises 1 ns before each end of the
+* hold-off and falls 200 ps after it, as the hold-off's early trip does.
 * From 82 ns the hold-off ends 1 ns, 500, 200, 100 and 50 ps before the window, one re-arm every 5 ns.
 Vwindow window_pin 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0
 + 4.5n 0 4.6n {vdd} 16.5n {vdd} 16.6n 0
@@ -42,12 +43,12 @@ Vholdoff holdoff_pin 0 PWL(0 {vdd} 0.8n {vdd} 0.9n 0
 + 102n 0 102.1n {vdd} 104n {vdd} 104.1n 0)
 Rholdoff holdoff_pin holdoff 50
 Vprearm prearm_pin 0 PWL(0 0
-+ 12.4n 0 12.5n {vdd} 13.4n {vdd} 13.5n 0
-+ 83n 0 83.1n {vdd} 84n {vdd} 84.1n 0
-+ 88n 0 88.1n {vdd} 89n {vdd} 89.1n 0
-+ 93n 0 93.1n {vdd} 94n {vdd} 94.1n 0
-+ 98n 0 98.1n {vdd} 99n {vdd} 99.1n 0
-+ 103n 0 103.1n {vdd} 104n {vdd} 104.1n 0)
++ 12.4n 0 12.5n {vdd} 13.6n {vdd} 13.7n 0
++ 83n 0 83.1n {vdd} 84.2n {vdd} 84.3n 0
++ 88n 0 88.1n {vdd} 89.2n {vdd} 89.3n 0
++ 93n 0 93.1n {vdd} 94.2n {vdd} 94.3n 0
++ 98n 0 98.1n {vdd} 99.2n {vdd} 99.3n 0
++ 103n 0 103.1n {vdd} 104.2n {vdd} 104.3n 0)
 Rprearm prearm_pin prearm 50
 
 * OPENING PATH, SEQUENCER AND ROW
@@ -55,11 +56,19 @@ Xtrigger trig window trig_early vdd 0 trigger
 Xdelay trig_early ibias code code code code code 0 open vdd 0 delay_line
 Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd 0 sequencer
 Ctrig_early trig_early 0 15f
-Ckick kick 0 60f
-Cpd pd 0 60f
-Cpre_n pre_n 0 60f
-Crel rel 0 60f
-Coff off 0 60f
+Ckick kick 0 8f
+Cpd pd 0 8f
+Cpre_n pre_n 0 8f
+Crel rel 0 8f
+Coff off 0 8f
+
+* HELD GATES AFTER A CLOSE
+* The operating point leaves the held pull-up gates floating, so they start low, as the last close leaves them.
+.ic v(xpixel0.xdriver_a_pug)=0 v(xpixel0.xdriver_b_pug)=0 v(xpixel1.xdriver_a_pug)=0 v(xpixel1.xdriver_b_pug)=0
++ v(xpixel2.xdriver_a_pug)=0 v(xpixel2.xdriver_b_pug)=0 v(xpixel3.xdriver_a_pug)=0 v(xpixel3.xdriver_b_pug)=0
++ v(xpixel4.xdriver_a_pug)=0 v(xpixel4.xdriver_b_pug)=0 v(xpixel5.xdriver_a_pug)=0 v(xpixel5.xdriver_b_pug)=0
++ v(xpixel6.xdriver_a_pug)=0 v(xpixel6.xdriver_b_pug)=0 v(xpixel7.xdriver_a_pug)=0 v(xpixel7.xdriver_b_pug)=0
+.ic v(xsequencer.xreplica.pug)=0 v(xsequencer.pug_copy)=0
 
 * PIXELS
 * Each anode carries the SPAD's 150 fF junction to its cathode, an AC ground. No photon arrives.
@@ -98,7 +107,7 @@ Chit7 hit7 0 5f
 
 .control
 set num_threads=1
-save v(trig) v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(kick) v(pd) v(pre_n) v(rel) v(off)
+save v(trig) v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
 + v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
 + v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)
@@ -110,7 +119,7 @@ save v(trig) v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(kick) v(pd) 
 tran 10p 107n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata deadtime.txt v(trig) v(window) v(holdoff) v(trig_early) v(xsequencer.req) v(kick) v(pd) v(pre_n) v(rel) v(off)
+wrdata deadtime.txt v(trig) v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
 + v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
 + v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)

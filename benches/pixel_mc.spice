@@ -37,13 +37,13 @@ Xtrigger trig window trig_early vdd 0 trigger
 Xdelay trig_early ibias 0 0 0 0 vdd 0 open vdd 0 delay_line
 Xbias ibias window_bias holdoff_bias vdd 0 bias
 Xwindow open 0 window_bias window window_prearm vdd 0 monostable timing=12
-Xholdoff out trig_early holdoff_bias holdoff prearm vdd 0 monostable timing=7.4
+Xholdoff out trig_early holdoff_bias holdoff prearm vdd 0 monostable timing=7.3
 Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd 0 sequencer
-Ckick kick 0 60f
-Cpd pd 0 60f
-Cpre_n pre_n 0 60f
-Crel rel 0 60f
-Coff off 0 60f
+Ckick kick 0 8f
+Cpd pd 0 8f
+Cpre_n pre_n 0 8f
+Crel rel 0 8f
+Coff off 0 8f
 Ctrig_early trig_early 0 15f
 
 * GROUP OF EIGHT AND TREE
@@ -79,7 +79,7 @@ Xspad_b7 anode_b7 ph_b7 spad
 .control
 set num_threads=1
 save v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b) v(ph_a0) v(ph_b0)
-tran 10p 41n
+tran 10p 41n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata pixel_mc.txt v(vdd) v(trig) v(out) v(pd) v(off) v(window) v(holdoff) v(anode_a0) v(xpixel0.s_a) v(xpixel0.s_b) v(ph_a0) v(ph_b0)

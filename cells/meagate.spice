@@ -9,15 +9,15 @@ Xdelay trig_early ibias code0 code1 code2 code3 code4 half open vdd vss delay_li
 * WINDOW AND HOLD-OFF
 Xbias ibias window_bias holdoff_bias vdd vss bias
 Xwindow open vss window_bias window window_prearm vdd vss monostable timing=12
-Xholdoff out trig_early holdoff_bias holdoff prearm vdd vss monostable timing=7.4
+Xholdoff out trig_early holdoff_bias holdoff prearm vdd vss monostable timing=7.3 $ 7.25 ns at ff_hot, the shortest corner
 
 * SEQUENCER AND ROW WIRES
 Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd vss sequencer
-Ckick kick vss 60f $ 400 um along the row
-Cpd pd vss 60f
-Cpre_n pre_n vss 60f
-Crel rel vss 60f
-Coff off vss 60f
+Ckick kick vss 8f $ the 46 um of the 400 um row between the drawn pixels
+Cpd pd vss 8f
+Cpre_n pre_n vss 8f
+Crel rel vss 8f
+Coff off vss 8f
 Ctrig_early trig_early vss 15f $ 100 um from the input to the delay line and sequencer
 
 * PIXELS AND TREE

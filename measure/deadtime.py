@@ -104,12 +104,12 @@ def rearm_latency(waves, vdd):
 
 
 def handover_dips(waves, vdd):
-    """Falls of req through vdd/2 from its first rise until the first hold-off, when trig_early hands over to arm."""
+    """Falls of the pull-down from the first opening until the first hold-off, when trig_early hands over to the window."""
     time = waveform.signal(waves, "time")
-    req = waveform.signal(waves, "v(xsequencer.req)")
-    start = waveform.first_crossing(time, req, vdd / 2, "rise", 0.0, "req")
+    pd = pull_down(waves)
+    start = waveform.first_crossing(time, pd, vdd / 2, "rise", 0.0, "pull-down")
     holdoff = waveform.first_crossing(time, waveform.signal(waves, "v(holdoff)"), vdd / 2, "rise", start, "holdoff")
-    return len([t for t in waveform.crossings(time, req, vdd / 2, "fall", start) if t < holdoff])
+    return len([t for t in waveform.crossings(time, pd, vdd / 2, "fall", start) if t < holdoff])
 
 
 def main():

@@ -166,12 +166,12 @@ def test_no_overlap_gives_zero():
 def add_row_signals(waves):
     """off, anodes, senses and holdoff so that the whole report can run.
 
-    off falls 410 ps after the anodes; the hold-off ends at 12.5 ns and the anodes fall again 700 ps later.
+    off falls 410 ps after the anodes; the hold-off rises at 4.8 ns, ends at 12.5 ns, and the anodes fall again 700 ps
+    later.
     """
     time = waves["time"]
     waves["v(off)"] = np.interp(time, [0, 2.6 * NS, 2.62 * NS, END], [VDD, VDD, 0, 0])
-    waves["v(xsequencer.req)"] = np.interp(time, [0, 1.2 * NS, 1.3 * NS, 5.2 * NS, 5.3 * NS, END], [0, 0, VDD, VDD, 0, 0])
-    waves["v(holdoff)"] = np.interp(time, [0, 4.9 * NS, 5.1 * NS, 12.4 * NS, 12.6 * NS, END], [0, 0, VDD, VDD, 0, 0])
+    waves["v(holdoff)"] = np.interp(time, [0, 4.7 * NS, 4.9 * NS, 12.4 * NS, 12.6 * NS, END], [0, 0, VDD, VDD, 0, 0])
     for name in deadtime.ANODES:
         waves[name] = np.interp(time, [0, 2.1 * NS, 2.3 * NS, 8 * NS, 9 * NS, 13.1 * NS, 13.3 * NS, END],
                                 [VDD, VDD, 0, 0, VDD, VDD, 0, 0])
@@ -198,9 +198,10 @@ def test_rearm_latency_known():
 @pytest.mark.parametrize("dip, expected", [(False, 0), (True, 1)])
 def test_handover_dip_is_counted(dip, expected):
     waves = add_row_signals(waves_for([pug_edges_with([300 * PS] * 10)] * 16))
-    points = [0, 1.2 * NS, 1.3 * NS, 2.7 * NS, 2.75 * NS, 2.8 * NS, 5.2 * NS, 5.3 * NS, END]
-    values = [0, 0, VDD, VDD, 0.4 if dip else VDD, VDD, VDD, 0, 0]
-    waves["v(xsequencer.req)"] = np.interp(waves["time"], points, values)
+    if dip:
+        notch = (waves["time"] > 3.0 * NS) & (waves["time"] < 3.1 * NS)
+        for name in ("v(pd)", "v(kick)"):
+            waves[name] = np.where(notch, 0.4, waves[name])
     assert deadtime.handover_dips(waves, VDD) == expected
 
 
