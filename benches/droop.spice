@@ -9,7 +9,7 @@ meagate droop of the held pull-up gates over one window
 .control
 set num_threads=1
 save v(trig) v(xdut.off) v(xdut.pre_n) v(xdut.xpixel0.xdriver_a_pug) v(xdut.xpixel0.xdriver_b_pug) v(xdut.xpixel1.xdriver_a_pug) v(xdut.xpixel1.xdriver_b_pug) v(xdut.xpixel2.xdriver_a_pug) v(xdut.xpixel2.xdriver_b_pug) v(xdut.xpixel3.xdriver_a_pug) v(xdut.xpixel3.xdriver_b_pug) v(xdut.xpixel4.xdriver_a_pug) v(xdut.xpixel4.xdriver_b_pug) v(xdut.xpixel5.xdriver_a_pug) v(xdut.xpixel5.xdriver_b_pug) v(xdut.xpixel6.xdriver_a_pug) v(xdut.xpixel6.xdriver_b_pug) v(xdut.xpixel7.xdriver_a_pug) v(xdut.xpixel7.xdriver_b_pug) v(vdd) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done)
-tran 10p 31n 0 50p
+tran 10p 36n 0 50p
 * TRIM CODE AND CAL_DONE
 meas tran supply find v(vdd) at=30n
 meas tran code_bit0 find v(code0) at=30n
