@@ -51,6 +51,39 @@ runs of the block named, unless a sign-off run is named.
 
 ## Sequencer
 
+The notes below up to the next heading belong to the re-armed sequencer (kick ended by the replica, early precharge,
+pre-arm, a one-gate close).
+
+- **An early trip on a narrow or short nfet never fired, or led the hold-off's end by 0.66 to 1.37 ns over corners.**
+  Under 1 uA of excess current slewed its node too slowly, and its threshold did not track the trip nfet's. A 4/4 copy
+  of the trip nfet against a third of its load current leads by 0.93 to 1.03 ns at every corner.
+- **The early trip's gate shortened the window to 11.08 ns at tt and 10.93 ns at ff_hot.** The charge current is
+  scaled by a factor refitted at 7.4 and 12 ns, which gives windows of 11.7 to 12.4 ns over the corners.
+- **An armed photon was missed at tt.** The hold-off cannot set while trig_early is high, and trig_early was cleared
+  630 to 940 ps after the window rose, through slow inverters and a 0.42 um qb gate. The clear uses minimum-size
+  inverters and a stronger qb gate.
+- **kick ended 750 ps after the anode's 50% point** behind three slow inverters. Two fast gates end it now. A gate
+  chain scales about 2 times from ff to ss while the anode's fall scales 1.35 times, so ss_cold keeps about 180 ps of
+  extra kick.
+- **off's release got later (528 to 551 ps at ss_cold) when the detector and the off stack were enlarged.** The extra
+  gate load slowed the replica sense, and those sizes were restored.
+- **pixel_mc sample 1 found no hold-off.** The window latch powered up set after its gates were widened, and a
+  hold-off set 2 ns after the previous one was blocked by a timeout still high during the ramp's dump. The latch sizes
+  were restored, and a reset pfet on trip_n ends the timeout as the latch resets.
+- **edge failed at ss_cold with an anode starting at 1.27 V.** After power-up no close had pulsed rel, so the pull-up
+  gates floated near 0.5 V. The held-gate copy now rides up with vdd, so rel pulses once at power-up.
+- **The deadtime bench found no rising held gate.** The operating point left the held gates floating near 1.4 V. The
+  bench starts them at 0 V, as a close leaves them.
+- **The code-31 opening at ss_cold had -45 ps of dead time on a 20 ns trigger after a close, 17 to 19 ps on the first
+  opening.** Found by the deadtime bench once it opened through the delay line at codes 31 and 0
+  (`signoff sim signoff/meagate.toml deadtime --corner ss_cold --samples 2`). Under repair.
+- **off fell 5 to 9 ps before the last sense passed 90% at ff_hot, with an anode 73 to 80 mV above ground** on the
+  extracted pixel (`edge --corner ff_hot --samples 2`). The replica's MIM capacitor is at its low corner there, so the
+  replica runs ahead of the real anodes; at ss_cold it runs behind and lengthens off_delay. Under repair.
+
+The notes below belong to the first-cut sequencer.
+
+
 - **off released 1.25 ns after the anodes at ss_cold.** The sense output rose through its weak pfet only, and off
   waited for the replica sense to pass 90%. Each sense now has a pull-up of two series pfets, gated by its anode and by
   pre_n, so s is high about 200 ps after the anode's 50% point, and off follows pre_n's release with the replica sense
