@@ -105,3 +105,106 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - Photons 7.0 ns after a detection, which must give no output.
      - top, top_typ and pixel_mc place such a photon; row holdoff holds every hold-off to at
        least 7.2 ns.
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read netlist by netlist and its benches were rerun with the internal nets saved. Each
+row names the bench and row that now cover it. "The CI run" is the clean-clone run named in the README.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - The trim logic was never reset in the whole-circuit benches, so they all ran at code 00000.
+     - serious
+     - The benches hold rst_n low until 20 ns after the supply settles; the reset bridge samples at 50 mV;
+       top_typ trims before its photon periods.
+     - Every whole-circuit bench prints code and cal_done in the CI run; top_typ prints the trimmed code and
+       fails if cal_done stays low.
+   * - C2
+     - A SPAD with under half the bench model's current held its anode below the sense trip against a
+       saturated 2.2 um pull-down.
+     - fatal
+     - The strong pull-down drives only the edge (kick, ended by the replica); a 0.42/2 keeper on pd holds
+       the anode.
+     - Row detection (bench detect, a 1 mA SPAD) at every corner; pixel_mc prints rise_ps.
+   * - C3
+     - The slow corner was one serial handshake: re-arm 10.7 to 11.0 ns, off 586 ps after the anodes, and a
+       precharge floor at 1.30 ns.
+     - fatal
+     - Pre-arm from an early trip on the hold-off ramp; precharge from the latched trigger in three gates;
+       rel falls at the end of every close; a one-gate close.
+     - Rows rearm and off_delay on top at every corner; pixel_mc prints both over its 40 samples; trim prints
+       d31_ps.
+   * - C4
+     - The trim span at tt was 0.94 to 1.30 ns.
+     - serious
+     - With C3, and a delay line retuned for the shorter fixed path.
+     - trim prints d0_ps and d31_ps at every corner.
+   * - C5
+     - The arbiter sat undecided at 1.16 V after the first trial at ss 1.62 V 27 C.
+     - serious
+     - Reset pfets on the comparator's inner nodes, low-threshold latch devices.
+     - trim fails on any decision that is not at a rail 1 ns after ref; the flip point is bisected.
+   * - C6
+     - CI took 4,409 s.
+     - serious
+     - A 50 ps largest step apart from the print step (1.84 ps on edge at ss_cold); plain trim decks with
+       all codes in one transient and a bisected flip point.
+     - CI wall time and CPU minutes per bench in the README.
+   * - C7
+     - The deadtime bench never opened at code 31 or with 0.5 and 20 ns triggers.
+     - minor
+     - The bench opens through the delay line at codes 31 and 0 with both trigger widths.
+     - Row dead_time on deadtime, which prints the opening dead time of each code and width.
+   * - C8
+     - The first decision after the ramp called a 984.8 ps opening late at tt.
+     - minor
+     - The mid reference was still settling (70 kohm against its capacitor to ground); it now has a MIM
+       capacitor to each rail.
+     - trim prints first_delay_ps and first_early.
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - V1
+     - kick ending at 10% of vdd left a keeper to settle the anodes for nanoseconds.
+     - serious
+     - kick ends once the replica is within 2% of ground; the keeper is 0.42/2.
+     - edge prints off_level_mv, the worst anode's level when off is released.
+   * - V2
+     - With rel and pre_n both switched from the trigger, no code reached 1.00 ns at ss.
+     - serious
+     - rel falls at the end of every close; the trigger only drops pre_n.
+     - trim prints d31_ps; deadtime prints the opening dead time at code 31.
+   * - V3
+     - Photon to re-armed at ss_cold summed to 9.3 of 9.5 ns before mismatch.
+     - serious
+     - Pre-arm; hold-off timing 7.3 ns, 7.2 ns at its shortest corner.
+     - Rows holdoff and rearm on top; pixel_mc prints both; the crossed corners in doc/crossed_corners.md.
+   * - V4
+     - A reset held until vdd passed 1.62 V never ended at ss_cold.
+     - serious
+     - rst_n is released 20 ns after the supply settles.
+     - trim and top_typ print cal_done and fail without it.
+   * - V5
+     - CI came to about 65 minutes on 8 cores before the extracted pixel.
+     - serious
+     - As C6; locked sample counts kept.
+     - CI wall time in the README.
