@@ -15,10 +15,10 @@ Vph_weak ph_weak 0 PWL(0 0 {tfirst + tphoton} 0 {tfirst + tphoton + 10p} 1)
 
 .control
 set num_threads=1
-save v(trig) v(out) v(xdut.off) v(anode_a0) v(xdut.xpixel0.s_a) v(ph_weak) v(code0) v(code1) v(code2) v(code3) v(code4)
+save v(trig) v(out) v(xdut.off) v(anode_a0) v(xdut.xpixel0.s_a) v(ph_weak) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done)
 tran 10p 21n
 set wr_singlescale
 set wr_vecnames
-wrdata detect.txt v(trig) v(out) v(xdut.off) v(anode_a0) v(xdut.xpixel0.s_a) v(ph_weak) v(code0) v(code1) v(code2) v(code3) v(code4)
+wrdata detect.txt v(trig) v(out) v(xdut.off) v(anode_a0) v(xdut.xpixel0.s_a) v(ph_weak) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done)
 .endc
 .end

@@ -5,6 +5,7 @@ import sys
 import numpy as np
 
 from .outcome import LATEST_NS, errors, judged, timing
+from .top import trim_state
 from .waveform import WaveformError, crossings, first_crossing, post, read, run_folder, signal, supply
 
 
@@ -62,8 +63,7 @@ def detection(waves, vdd):
     if values["detected"]:
         values["latency_ps"] = (outputs[0] - photon) * 1e12
         values["rise_ps"] = rise_past_trip(waves, vdd, photon, "anode_a0", "xdut.xpixel0.s_a") * 1e12
-    bits = [float(np.interp(photon, time, signal(waves, f"code{bit}"))) > 0.5 * vdd for bit in range(5)]
-    values["code"] = sum(bit << index for index, bit in enumerate(bits))
+    values["code"], values["cal_done"] = trim_state(waves, photon, vdd)
     return values
 
 

@@ -56,6 +56,7 @@ def weak_photon(tmp_path, output_after=0.5 * NS, photon_at=3.0 * NS, off_at=2.0 
                "xdut.off": ramp(time, off_at, 0.05 * NS, VDD, 0.0), "anode_a0": anode,
                "xdut.xpixel0.s_a": ramp(time, tripped - 10e-12, 20e-12, VDD, 0.0), "ph_weak": photon}
     signals |= {f"code{bit}": np.full_like(time, VDD if bit == 4 else 0.0) for bit in range(5)}
+    signals["cal_done"] = np.zeros_like(time)
     write_table(tmp_path / "detect.txt", time, signals)
     return read(tmp_path / "detect.txt")
 
@@ -67,6 +68,7 @@ def test_weak_photon_reported_within_a_nanosecond(tmp_path):
     assert values["anode_peak_mv"] == pytest.approx(1500, abs=1)
     assert values["rise_ps"] == pytest.approx(110, abs=1)
     assert values["code"] == 16
+    assert values["cal_done"] == 0
 
 
 def test_late_output_is_no_detection(tmp_path):
