@@ -1,24 +1,32 @@
-"""Pastes a signoff run's results table into README.md: python3 doc/results.py RUN_FOLDER 'words naming the run'"""
+"""Pastes a signoff run's results table and its minutes per bench into README.md:
+python3 doc/results.py RUN_FOLDER 'words naming the run' 'words naming CI's wall time'"""
 
 import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from cpu_table import table as minutes_table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
-START, END = "<!-- results from signoff -->", "<!-- end of results -->"
+RESULTS = "<!-- results from signoff -->", "<!-- end of results -->"
+MINUTES = "<!-- minutes from signoff -->", "<!-- end of minutes -->"
 
 
-def main(folder, named):
-    table = (Path(folder) / "spec" / "table.md").read_text().strip()
+def paste(text, markers, block):
+    start, end = markers
+    if start not in text:
+        raise SystemExit(f"README.md has no {start}")
+    return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: f"{start}\n{block}\n{end}", text, flags=re.S)
+
+
+def main(folder, named, wall):
+    spec = Path(folder) / "spec"
     readme = ROOT / "README.md"
-    text = readme.read_text()
-    block = f"{START}\n{named}\n\n{table}\n{END}"
-    if START in text:
-        text = re.sub(re.escape(START) + ".*?" + re.escape(END), lambda _: block, text, flags=re.S)
-    else:
-        text = text.replace("RESULTS_TABLE", block)
+    text = paste(readme.read_text(), RESULTS, f"{named}\n\n{(spec / 'table.md').read_text().strip()}")
+    text = paste(text, MINUTES, f"{wall}\n\n{minutes_table(spec)}")
     readme.write_text(text)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:3])
+    main(*sys.argv[1:4])

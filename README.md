@@ -8,14 +8,18 @@ window is still open.
 
 The gating driver is the one of the fast-gated digital SiPM: each SPAD's pull-down follows the gate signal, its
 pull-up gate is precharged at the start of the window and then held on its own capacitance, and a sequencer keeps both
-devices off together for a dead time at every change.
+devices off together for a dead time at every change. The pull-down is split in two. A 2.2 um nfet on `kick` drives
+the edge and is turned off by a replica anode once the anodes are within 2% of ground, and a 0.42/2 keeper on `pd`
+holds them for the rest of the window, so an avalanche of any practical current lifts its anode almost to the excess
+bias and quenches on the SPAD's own capacitance. About 1 ns before the hold-off ends, a second trip on its ramp
+precharges the pull-up gates again, so a re-arm only has to switch the pull-downs.
 
 ```
 trig ─► trigger latch ─┬─► delay_line (5-bit trim) ─► open ─┐
                        └─► precharge request ───────────────┤
-   window (12 ns) and hold-off (8 ns) monostables ──────────┴─► sequencer ─► pd pre_n rel off ─► pixel x8 ─► hit[7:0] ─► tree ─► out
-   replica driver + 150 fF + sense copy ─► releases pre_n and off                                                    │
- trim_sar ◄─ early ─ arbiter ◄─ ref, anode_a0                                            hold-off ◄───────────────────┘
+   window (12 ns), hold-off (8 ns) with its pre-arm trip ───┴─► sequencer ─► kick pd pre_n rel off ─► pixel x8 ─► hit[7:0] ─► tree ─► out
+   replica driver + 150 fF + sense copy ─► ends kick, releases pre_n and off                                              │
+ trim_sar ◄─ early ─ arbiter ◄─ ref, anode_a0                                                  hold-off ◄──────────────────┘
 ```
 
 ## Results
@@ -55,6 +59,11 @@ From the spec/table.md of the clean-clone CI run of commit f79f0e9 on 2026-12-20
 
 The two plots are drawn by `doc/plots.py` (it needs matplotlib) from the waveforms of the same run.
 
+## Simulation time
+
+<!-- minutes from signoff -->
+<!-- end of minutes -->
+
 ## Ports
 
 | Port | Direction | Level and load |
@@ -64,7 +73,7 @@ The two plots are drawn by `doc/plots.py` (it needs matplotlib) from the wavefor
 | ref | input | reference edge for trim, 1.000 ns after trig |
 | ibias | input | 10 uA into a diode-connected nfet |
 | cal | input | a rising level starts a trim search |
-| rst_n | input | low resets the trim logic to code 10000 |
+| rst_n | input | low resets the trim logic to code 10000; held low until 20 ns after the supply has settled, as a power-on reset does |
 | anode_a[7:0], anode_b[7:0] | inout | SPAD anodes, 150 fF each |
 | out | output | rises on the first detection of the group; load 50 fF |
 | code[4:0], cal_done | output | trim code and end of search |
@@ -77,7 +86,9 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
   within about 12 ns of the start of a 5 ns supply ramp.
 - out may pulse once while the supply ramps below 1.62 V. The benches judge out from the moment the supply reaches
   1.62 V and print the earlier pulses as `ramp_outputs`.
-- The code resets to 10000 with rst_n low. A search takes six trigger periods after cal rises and ends with cal_done.
+- The code resets to 10000 while rst_n is low. The benches hold rst_n low until 20 ns after the supply has settled,
+  and every whole-circuit bench prints the code it runs at and cal_done. A search takes six trigger periods after cal
+  rises and ends with cal_done.
 - The trim search needs the 1.000 ns reference edge on ref. ref may stay low in operation.
 
 ## Known shortfalls
@@ -91,17 +102,19 @@ model and the trim logic's own bench and flow are not built yet.
 
 Two commands do all the set-up and work:
 
-- `make sim` builds the trim logic and runs the whole circuit for ten periods at the typical corner, printing the
-  outcome of every photon and the window and hold-off lengths.
+- `make sim` builds the trim logic and the pixel's layout, and runs the whole circuit at the typical corner: a trim
+  search, then ten periods, printing the trimmed code, the outcome of every photon and the window and hold-off
+  lengths.
 - `make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints
   `signoff/pending`. This is what CI runs (`.ci/run`).
 
-`make bench B=edge C=ss_cold` runs one bench at one corner.
+`make bench B=edge C=ss_cold` runs one bench at one corner, `make layout` draws `build/layout/pixel.gds`, and
+`make crossed` runs the shortest benches at the crossed corners outside CI and writes `doc/crossed_corners.md`.
 
 ## Tools
 
-meagate needs `signoff`, the project's sign-off command, with ngspice 45, Icarus Verilog and the SKY130 kit under
-`$PDK_ROOT`. `signoff run` simulates every bench at the locked corners and mismatch samples and holds each figure to
+meagate needs `signoff`, the project's sign-off command, with ngspice 45, Icarus Verilog, KLayout's Python module
+(`$PYTHON_EXE`), Magic, Netgen and the SKY130 kit under `$PDK_ROOT`. `signoff run` simulates every bench at the locked corners and mismatch samples and holds each figure to
 the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss is listed in `signoff/pending`.
 
@@ -111,10 +124,12 @@ miss is listed in `signoff/pending`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and `meagate.spice`, the top |
 | rtl/ | `trim_sar.sv`, the trim search |
+| layout/ | `pixel.py`, the KLayout script that draws the pixel |
 | benches/ | ngspice decks, the SPAD bench model and the trim command bench |
 | measure/ | edge, skew, dead-time, droop and outcome measurements on the decks' waveforms |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review, design notes, plots and their script |
+| signoff/ | the configurations of the whole circuit and of the drawn pixel, the locked limits and the pending list |
+| crossed/ | the crossed corners, run outside CI, and the script that writes their record |
+| doc/ | design review, design notes, crossed corners, plots and the scripts that write the README's tables |
 | tests/ | pytest tests of the measurements and the SPAD model, test inputs and planted faults |
 
 ## References
