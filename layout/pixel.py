@@ -25,11 +25,14 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 
 # RULES AND PITCHES
 CUT = 0.17  # licon and mcon
 CUT_PITCH = 0.34
 VIA_CUT = 0.15
+VIA2_CUT = 0.2
 END = 0.145  # contact centre to the end of a diffusion
 GATE_GAP = 0.14  # contact centre to a gate edge, at least
 COLUMN = 0.4  # least distance between two first-metal stubs
@@ -41,6 +44,7 @@ TRACK = 0.26
 TRACK_PITCH = 0.5
 TAP_HEIGHT = 0.5
 RAIL = 0.48
+TWIST = 0.5  # s_a's via2 either side of the axis, clear of s_b's jog
 
 SIDES = {"a": "b", "b": "a"}
 
@@ -160,8 +164,8 @@ CENTRE = [
     ("n", 0.42, [0.15], ["hit", "off", "vss"], False),  # XMnoff
 ]
 HALF = [
-    ("p", 2.1, [0.15], ["stack", "s_a", "hit"], False),  # XMpa
     ("n", 0.42, [0.15, 0.15], ["vss", "s_b", None, "s_a", "hit"], False),  # XMnb_bottom, XMna_top
+    ("p", 2.1, [0.15], ["stack", "s_a", "hit"], False),  # XMpa
     ("p", 0.42, [0.5], ["s_a", "anode_a", "vdd"], False),  # sense pfet
     ("n", 1.26, [0.15], ["s_a", "anode_a", "vss"], True),  # sense nfet
     ("p", 1.5, [0.15, 0.15], ["s_a", "pre_n", None, "anode_a", "vdd"], False),  # XMpre_a, XMboost_a
@@ -172,13 +176,24 @@ HALF = [
     ("p", 0.84, [0.15], ["pug_a", "pre_n", "vdd"], False),  # XMpre
     ("n", 2.0, [1.0], ["vss", "pug_a", "vss"], False),  # XMhold
 ]
-TRACKS = ["kick", "pd", "rel", "hit", "off", "stack", "s_a", "pug", "s_b", "pre_n", "anode"]
+# The s row holds each side's s beside its own sense, and s_cross the short piece that reaches the other side's
+# series stack. The two swap rows in a twist on the axis, so the pixel's mirror maps s_a's wiring onto s_b's.
+TRACKS = ["kick", "pd", "rel", "hit", "off", "stack", "s_cross", "s", "pug", "pre_n", "anode"]
+ROW_NETS = ["kick", "pd", "rel", "off", "pre_n"]  # full width, joined by the neighbouring pixels
 PORTS = ["anode_a", "anode_b", "kick", "pd", "pre_n", "rel", "off", "hit"]
 
 
 def swap(net):
     if net and net[-2:] in ("_a", "_b"):
         return net[:-1] + SIDES[net[-1]]
+    return net
+
+
+def track(net, x):
+    if net in ("s_a", "s_b"):
+        return "s" if (x < 0) == (net == "s_a") else "s_cross"
+    if net[:-2] in ("anode", "pug"):
+        return net[:-2]
     return net
 
 
@@ -222,24 +237,38 @@ def draw():
     # STUBS AND TRACKS
     reach = {}
     for x, y, net, row in pixel.stubs:
-        key = net[:-2] if net[:-2] in ("anode", "pug") else net
-        side = "" if key == net else net[-1]
-        y_track = track_y[key]
+        y_track = track_y[track(net, x)]
         low, high = sorted((y, y_track))
         pixel.box(MET1, x - STUB / 2, low - 0.16, x + STUB / 2, high + 0.16)
         pixel.square(VIA, x, y_track, VIA_CUT)
-        reach.setdefault((key, side), []).append(x)
-    for (key, side), xs in reach.items():
+        reach.setdefault((net, track(net, x)), []).append(x)
+
+    # s_b steps between its rows in second metal on the axis, and s_a bridges over that step in third metal.
+    jog = STUB / 2
+    pad = VIA2_CUT / 2 + 0.085
+    reach[("s_a", "s")].append(-TWIST + pad - VIA_CUT / 2 - 0.085)
+    reach[("s_a", "s_cross")].append(TWIST - pad + VIA_CUT / 2 + 0.085)
+    reach[("s_b", "s")].append(-jog + VIA_CUT / 2 + 0.085)
+    reach[("s_b", "s_cross")].append(jog - VIA_CUT / 2 - 0.085)
+    pixel.box(MET2, -jog, track_y["s_cross"] - TRACK / 2, jog, track_y["s"] + TRACK / 2)
+    for x, y in ((-TWIST, track_y["s"]), (TWIST, track_y["s_cross"])):
+        pixel.square(VIA2, x, y, VIA2_CUT)
+        pixel.box(MET2, x - pad, y - TRACK / 2 - 0.02, x + pad, y + TRACK / 2 + 0.02)
+    bridge = VIA2_CUT / 2 + 0.065
+    pixel.box(MET3, -TWIST - bridge, track_y["s"] - bridge, TWIST + bridge, track_y["s"] + bridge)
+    pixel.box(MET3, TWIST - bridge, track_y["s_cross"] - bridge, TWIST + bridge, track_y["s"] + bridge)
+
+    for (net, key), xs in reach.items():
         y = track_y[key]
-        if key in ("kick", "pd", "pre_n", "rel", "off"):
+        if net in ROW_NETS:
             left, right = -half_width, half_width
         else:
             left, right = min(xs) - VIA_CUT / 2 - 0.085, max(xs) + VIA_CUT / 2 + 0.085
         pixel.box(MET2, left, y - TRACK / 2, right, y + TRACK / 2)
-        name = key + (f"_{side}" if side else "")
-        if name in PORTS:
-            at = (left + right) / 2 if not side else (min(xs) if side == "a" else max(xs))
-            pixel.label(MET2_LABEL, name, at, y)
+        if net in PORTS:
+            side = net[-2:]
+            at = min(xs) if side == "_a" else max(xs) if side == "_b" else (left + right) / 2
+            pixel.label(MET2_LABEL, net, at, y)
             pixel.box(MET2_PIN, at - 0.07, y - TRACK / 2, at + 0.07, y + TRACK / 2)
 
     # RAILS AND TAPS
