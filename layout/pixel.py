@@ -80,16 +80,22 @@ class Pixel:
         gates = len(lengths)
         # A gate beside a rail contact at the end of its diffusion gets its contact pad moved over that contact,
         # whose strip runs away from the channel, so both of its diffusions can be as narrow as the rules allow.
+        # Otherwise a gate beside an uncontacted node moves its pad over that node, which keeps the contacted
+        # diffusion on its other side, such as s at the precharge pfet, down to the least the rules allow.
         shifts = []
         for k in range(gates):
             left, right = nets[2 * k], nets[2 * k + 2]
             shift = max(0.0, COLUMN - GATE_GAP - lengths[k] / 2) if shift_pads else 0.0
             if not shift_pads:
                 shifts.append(None)
-            elif left == rail and right not in (None, rail) and k == 0:
+            elif left == rail and right != rail and k == 0:
                 shifts.append(-shift)
-            elif right == rail and left not in (None, rail) and k == gates - 1:
+            elif right == rail and left != rail and k == gates - 1:
                 shifts.append(shift)
+            elif right is None and left is not None:
+                shifts.append(shift)
+            elif left is None and right is not None:
+                shifts.append(-shift)
             else:
                 shifts.append(None)
 
@@ -104,8 +110,12 @@ class Pixel:
             if index % 2 == 0:
                 first, last = index == 0, index == len(nets) - 1
                 if net is None:
-                    gap = max(0.21, PAD + 0.21 - lengths[index // 2 - 1] / 2 - lengths[index // 2] / 2)
-                    cursor += gap
+                    before, after = lengths[index // 2 - 1], lengths[index // 2]
+                    shift_before, shift_after = shifts[index // 2 - 1] or 0.0, shifts[index // 2] or 0.0
+                    reach_before = max(before / 2, shift_before + PAD / 2)
+                    reach_after = max(after / 2, PAD / 2 - shift_after)
+                    pitch = max(reach_before + 0.21 + reach_after, COLUMN + shift_before - shift_after)
+                    cursor += max(0.21, pitch - before / 2 - after / 2)
                     continue
                 left_room = END if first else room(index // 2 - 1)
                 right_room = END if last else room(index // 2)
@@ -243,31 +253,34 @@ def draw():
         pixel.square(VIA, x, y_track, VIA_CUT)
         reach.setdefault((net, track(net, x)), []).append(x)
 
+    margin = VIA_CUT / 2 + 0.085
+    spans = {key: [min(xs) - margin, max(xs) + margin] for key, xs in reach.items()}
+    for net in ROW_NETS:
+        spans[(net, net)] = [-half_width, half_width]
+
+    # TWIST
     # s_b steps between its rows in second metal on the axis, and s_a bridges over that step in third metal.
     jog = STUB / 2
     pad = VIA2_CUT / 2 + 0.085
-    reach[("s_a", "s")].append(-TWIST + pad - VIA_CUT / 2 - 0.085)
-    reach[("s_a", "s_cross")].append(TWIST - pad + VIA_CUT / 2 + 0.085)
-    reach[("s_b", "s")].append(-jog + VIA_CUT / 2 + 0.085)
-    reach[("s_b", "s_cross")].append(jog - VIA_CUT / 2 - 0.085)
-    pixel.box(MET2, -jog, track_y["s_cross"] - TRACK / 2, jog, track_y["s"] + TRACK / 2)
+    low, high = sorted((track_y["s"], track_y["s_cross"]))
+    spans[("s_a", "s")][1] = max(spans[("s_a", "s")][1], -TWIST + pad)
+    spans[("s_a", "s_cross")][0] = min(spans[("s_a", "s_cross")][0], TWIST - pad)
+    spans[("s_b", "s")][0] = min(spans[("s_b", "s")][0], -jog)
+    spans[("s_b", "s_cross")][1] = max(spans[("s_b", "s_cross")][1], jog)
+    pixel.box(MET2, -jog, low - TRACK / 2, jog, high + TRACK / 2)
+    bridge = VIA2_CUT / 2 + 0.065
     for x, y in ((-TWIST, track_y["s"]), (TWIST, track_y["s_cross"])):
         pixel.square(VIA2, x, y, VIA2_CUT)
         pixel.box(MET2, x - pad, y - TRACK / 2 - 0.02, x + pad, y + TRACK / 2 + 0.02)
-    bridge = VIA2_CUT / 2 + 0.065
     pixel.box(MET3, -TWIST - bridge, track_y["s"] - bridge, TWIST + bridge, track_y["s"] + bridge)
-    pixel.box(MET3, TWIST - bridge, track_y["s_cross"] - bridge, TWIST + bridge, track_y["s"] + bridge)
+    pixel.box(MET3, TWIST - bridge, low - bridge, TWIST + bridge, high + bridge)
 
-    for (net, key), xs in reach.items():
+    for (net, key), (left, right) in spans.items():
         y = track_y[key]
-        if net in ROW_NETS:
-            left, right = -half_width, half_width
-        else:
-            left, right = min(xs) - VIA_CUT / 2 - 0.085, max(xs) + VIA_CUT / 2 + 0.085
         pixel.box(MET2, left, y - TRACK / 2, right, y + TRACK / 2)
         if net in PORTS:
-            side = net[-2:]
-            at = min(xs) if side == "_a" else max(xs) if side == "_b" else (left + right) / 2
+            xs = reach[(net, key)]
+            at = min(xs) if net.endswith("_a") else max(xs) if net.endswith("_b") else (left + right) / 2
             pixel.label(MET2_LABEL, net, at, y)
             pixel.box(MET2_PIN, at - 0.07, y - TRACK / 2, at + 0.07, y + TRACK / 2)
 
