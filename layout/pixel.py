@@ -25,11 +25,14 @@ VIA = (68, 44)
 MET2 = (69, 20)
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
+VIA2 = (69, 44)
+MET3 = (70, 20)
 
 # RULES AND PITCHES
 CUT = 0.17  # licon and mcon
 CUT_PITCH = 0.34
 VIA_CUT = 0.15
+VIA2_CUT = 0.2
 END = 0.145  # contact centre to the end of a diffusion
 GATE_GAP = 0.14  # contact centre to a gate edge, at least
 COLUMN = 0.4  # least distance between two first-metal stubs
@@ -41,6 +44,7 @@ TRACK = 0.26
 TRACK_PITCH = 0.5
 TAP_HEIGHT = 0.5
 RAIL = 0.48
+TWIST = 0.5  # s_a's via2 either side of the axis, clear of s_b's jog
 
 SIDES = {"a": "b", "b": "a"}
 
@@ -76,16 +80,22 @@ class Pixel:
         gates = len(lengths)
         # A gate beside a rail contact at the end of its diffusion gets its contact pad moved over that contact,
         # whose strip runs away from the channel, so both of its diffusions can be as narrow as the rules allow.
+        # Otherwise a gate beside an uncontacted node moves its pad over that node, which keeps the contacted
+        # diffusion on its other side, such as s at the precharge pfet, down to the least the rules allow.
         shifts = []
         for k in range(gates):
             left, right = nets[2 * k], nets[2 * k + 2]
             shift = max(0.0, COLUMN - GATE_GAP - lengths[k] / 2) if shift_pads else 0.0
             if not shift_pads:
                 shifts.append(None)
-            elif left == rail and right not in (None, rail) and k == 0:
+            elif left == rail and right != rail and k == 0:
                 shifts.append(-shift)
-            elif right == rail and left not in (None, rail) and k == gates - 1:
+            elif right == rail and left != rail and k == gates - 1:
                 shifts.append(shift)
+            elif right is None and left is not None:
+                shifts.append(shift)
+            elif left is None and right is not None:
+                shifts.append(-shift)
             else:
                 shifts.append(None)
 
@@ -100,8 +110,12 @@ class Pixel:
             if index % 2 == 0:
                 first, last = index == 0, index == len(nets) - 1
                 if net is None:
-                    gap = max(0.21, PAD + 0.21 - lengths[index // 2 - 1] / 2 - lengths[index // 2] / 2)
-                    cursor += gap
+                    before, after = lengths[index // 2 - 1], lengths[index // 2]
+                    shift_before, shift_after = shifts[index // 2 - 1] or 0.0, shifts[index // 2] or 0.0
+                    reach_before = max(before / 2, shift_before + PAD / 2)
+                    reach_after = max(after / 2, PAD / 2 - shift_after)
+                    pitch = max(reach_before + 0.21 + reach_after, COLUMN + shift_before - shift_after)
+                    cursor += max(0.21, pitch - before / 2 - after / 2)
                     continue
                 left_room = END if first else room(index // 2 - 1)
                 right_room = END if last else room(index // 2)
@@ -160,8 +174,8 @@ CENTRE = [
     ("n", 0.42, [0.15], ["hit", "off", "vss"], False),  # XMnoff
 ]
 HALF = [
-    ("p", 2.1, [0.15], ["stack", "s_a", "hit"], False),  # XMpa
     ("n", 0.42, [0.15, 0.15], ["vss", "s_b", None, "s_a", "hit"], False),  # XMnb_bottom, XMna_top
+    ("p", 2.1, [0.15], ["stack", "s_a", "hit"], False),  # XMpa
     ("p", 0.42, [0.5], ["s_a", "anode_a", "vdd"], False),  # sense pfet
     ("n", 1.26, [0.15], ["s_a", "anode_a", "vss"], True),  # sense nfet
     ("p", 1.5, [0.15, 0.15], ["s_a", "pre_n", None, "anode_a", "vdd"], False),  # XMpre_a, XMboost_a
@@ -172,13 +186,24 @@ HALF = [
     ("p", 0.84, [0.15], ["pug_a", "pre_n", "vdd"], False),  # XMpre
     ("n", 2.0, [1.0], ["vss", "pug_a", "vss"], False),  # XMhold
 ]
-TRACKS = ["kick", "pd", "rel", "hit", "off", "stack", "s_a", "pug", "s_b", "pre_n", "anode"]
+# The s row holds each side's s beside its own sense, and s_cross the short piece that reaches the other side's
+# series stack. The two swap rows in a twist on the axis, so the pixel's mirror maps s_a's wiring onto s_b's.
+TRACKS = ["kick", "pd", "rel", "hit", "off", "stack", "s_cross", "s", "pug", "pre_n", "anode"]
+ROW_NETS = ["kick", "pd", "rel", "off", "pre_n"]  # full width, joined by the neighbouring pixels
 PORTS = ["anode_a", "anode_b", "kick", "pd", "pre_n", "rel", "off", "hit"]
 
 
 def swap(net):
     if net and net[-2:] in ("_a", "_b"):
         return net[:-1] + SIDES[net[-1]]
+    return net
+
+
+def track(net, x):
+    if net in ("s_a", "s_b"):
+        return "s" if (x < 0) == (net == "s_a") else "s_cross"
+    if net[:-2] in ("anode", "pug"):
+        return net[:-2]
     return net
 
 
@@ -222,24 +247,41 @@ def draw():
     # STUBS AND TRACKS
     reach = {}
     for x, y, net, row in pixel.stubs:
-        key = net[:-2] if net[:-2] in ("anode", "pug") else net
-        side = "" if key == net else net[-1]
-        y_track = track_y[key]
+        y_track = track_y[track(net, x)]
         low, high = sorted((y, y_track))
         pixel.box(MET1, x - STUB / 2, low - 0.16, x + STUB / 2, high + 0.16)
         pixel.square(VIA, x, y_track, VIA_CUT)
-        reach.setdefault((key, side), []).append(x)
-    for (key, side), xs in reach.items():
+        reach.setdefault((net, track(net, x)), []).append(x)
+
+    margin = VIA_CUT / 2 + 0.085
+    spans = {key: [min(xs) - margin, max(xs) + margin] for key, xs in reach.items()}
+    for net in ROW_NETS:
+        spans[(net, net)] = [-half_width, half_width]
+
+    # TWIST
+    # s_b steps between its rows in second metal on the axis, and s_a bridges over that step in third metal.
+    jog = STUB / 2
+    pad = VIA2_CUT / 2 + 0.085
+    low, high = sorted((track_y["s"], track_y["s_cross"]))
+    spans[("s_a", "s")][1] = max(spans[("s_a", "s")][1], -TWIST + pad)
+    spans[("s_a", "s_cross")][0] = min(spans[("s_a", "s_cross")][0], TWIST - pad)
+    spans[("s_b", "s")][0] = min(spans[("s_b", "s")][0], -jog)
+    spans[("s_b", "s_cross")][1] = max(spans[("s_b", "s_cross")][1], jog)
+    pixel.box(MET2, -jog, low - TRACK / 2, jog, high + TRACK / 2)
+    bridge = VIA2_CUT / 2 + 0.065
+    for x, y in ((-TWIST, track_y["s"]), (TWIST, track_y["s_cross"])):
+        pixel.square(VIA2, x, y, VIA2_CUT)
+        pixel.box(MET2, x - pad, y - TRACK / 2 - 0.02, x + pad, y + TRACK / 2 + 0.02)
+    pixel.box(MET3, -TWIST - bridge, track_y["s"] - bridge, TWIST + bridge, track_y["s"] + bridge)
+    pixel.box(MET3, TWIST - bridge, low - bridge, TWIST + bridge, high + bridge)
+
+    for (net, key), (left, right) in spans.items():
         y = track_y[key]
-        if key in ("kick", "pd", "pre_n", "rel", "off"):
-            left, right = -half_width, half_width
-        else:
-            left, right = min(xs) - VIA_CUT / 2 - 0.085, max(xs) + VIA_CUT / 2 + 0.085
         pixel.box(MET2, left, y - TRACK / 2, right, y + TRACK / 2)
-        name = key + (f"_{side}" if side else "")
-        if name in PORTS:
-            at = (left + right) / 2 if not side else (min(xs) if side == "a" else max(xs))
-            pixel.label(MET2_LABEL, name, at, y)
+        if net in PORTS:
+            xs = reach[(net, key)]
+            at = min(xs) if net.endswith("_a") else max(xs) if net.endswith("_b") else (left + right) / 2
+            pixel.label(MET2_LABEL, net, at, y)
             pixel.box(MET2_PIN, at - 0.07, y - TRACK / 2, at + 0.07, y + TRACK / 2)
 
     # RAILS AND TAPS
