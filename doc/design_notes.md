@@ -28,6 +28,14 @@ runs of the block named, unless a sign-off run is named.
   +242 at ss_cold and +165 at ff_hot. Extra empty tracks beside s were tried first and made it worse (-26 ps at tt).
 - **The extracted pixel is not fully symmetric.** At tt, s_a reaches 90% about 43 ps after s_b at an opening, from
   stub lengths and coupling to pre_n. The detection skew of A against B stays at 14.6 ps.
+- **s_b carried 3.2% more than s_a in the extracted pixel,** with 1.64 against 0.48 fF to pre_n and 0.49 against
+  1.04 fF to the stack node, because each s ran on its own track beside different neighbours. s_a and s_b now swap
+  track rows on the axis, so the mirror maps one side's wiring onto the other's, and the two sides match within 0.7%.
+  Putting one side's pull-up gate and the other's anode beside s was tried first and left those nets 5 to 8% apart;
+  moving the s rows to the bottom of the channel cut s to 6.9 fF but added 1.5 fF to kick and lowered off's margin at
+  ff_hot to -16 ps.
+- **anode_a0 reaches 50% 10 to 13 ps after every other anode.** The arbiter's 6 um input device hangs on it, so pixel
+  0's s_a is the slowest sense at every corner and sets off's margin over the senses.
 - **The row wires counted twice once the pixel was drawn.** The drawn pixel's row tracks cross its whole 44 um, so
   only about 46 um of the 400 um row is left to estimate; the 60 fF row loads became 8 fF.
 - **The SPAD model's avalanche no longer stops on its own.** With a keeper above the model's 20 uA stop current, the
