@@ -41,7 +41,8 @@ Xpug_low pug_copy pug_low vdd vss inv wn=1.68 wp=0.42 $ trips low, so rel holds 
 Xpug_high pug_low pug_high vdd vss inv
 
 * PRECHARGE
-* The trigger and the pre-arm drop pre_n through three gates. It is released by the replica once kick has ended,
+* The pre-arm and the armed window drop pre_n through three gates, and the trigger drops it through one, so the
+* pull-up gates are precharged before the shortest code fires. It is released by the replica once kick has ended,
 * and at once when the request falls, ahead of rel.
 XMreq_trig pre_req_n trig_early vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=0.15 ad=1.22 as=1.22 pd=8.98 ps=8.98
 XMreq_window pre_req_n window req_foot vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.37 pd=5.62 ps=2.82
@@ -51,8 +52,14 @@ XMreq_ptrig req_top trig_early vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=
 XMreq_pwindow pre_req_n window req_top vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=0.73 pd=10.66 ps=5.34
 XMreq_phold req_top hold_n req_mid vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=0.73 as=0.73 pd=5.34 ps=5.34
 XMreq_pprearm req_mid prearm pre_req_n vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=0.73 as=1.46 pd=5.34 ps=10.66
-Xpre_p kick_end pre_req_n pre_p vdd vss nor2 wn=1.26 wp=12.6
-Xpre pre_p pre_n vdd vss inv wn=12.6 wp=8.4 $ 33 precharge gates, 17 sense boosts and 60 fF of row wire
+Xpre_p kick_end pre_req_n pre_p vdd vss nor2 wn=2.52 wp=12.6
+* pre_n = not(pre_p or trig_early and end1): 33 precharge gates, 17 sense boosts and 60 fF of row wire
+XMpre_n pre_n pre_p vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 as=3.65 pd=25.78 ps=25.78
+XMpre_ntrig pre_n trig_early pre_foot vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 as=1.83 pd=25.78 ps=12.9 $ nearest the output, end1 is settled
+XMpre_nend pre_foot end1 vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=1.83 as=3.65 pd=12.9 ps=25.78
+XMpre_p pre_top pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=16.8 l=0.15 ad=2.44 as=4.87 pd=17.1 ps=34.18
+XMpre_ptrig pre_n trig_early pre_top vdd sky130_fd_pr__pfet_01v8 w=4.2 l=0.15 ad=1.22 as=0.61 pd=8.98 ps=4.5 $ the release at a close
+XMpre_pend pre_n end1 pre_top vdd sky130_fd_pr__pfet_01v8 w=12.6 l=0.15 ad=3.65 as=1.83 pd=25.78 ps=12.9 $ the release by the replica
 
 * RELEASE
 * rel rises a dead time after pd and kick are both low, once pre_n is back high and no precharge is requested, and
@@ -76,28 +83,38 @@ Xrel rel_h rel vdd vss inv wn=4.2 wp=6.3 $ 17 release gates and 60 fF of row wir
 * A driver at the far end of the kick line, loaded like an anode, ends kick and releases pre_n and off for the
 * whole row. Its sense has the pixels' precharge pull-up.
 Xreplica replica kick pd pre_n rel vdd vss driver
-XCreplica replica vss sky130_fd_pr__cap_mim_m3_1 w=8.3 l=8.3 $ 150 fF with its perimeter, the SPAD junction
+* The SPAD junction is copied in thin-oxide channel rather than a MIM capacitor. A MIM copy is low at ff_hot and
+* high at ss_cold, so off fell before the real senses at ff_hot and 150 ps after them at ss_cold. The nfet holds
+* the lower part of the swing and the pfet the upper, and both lose range to the threshold at ss_cold, so off
+* follows the real senses by about 35 ps at both ends.
+XMreplica_lower replica vdd replica vss sky130_fd_pr__nfet_01v8 w=6.7 l=2.2 ad=1.94 as=1.94 pd=13.98 ps=13.98 $ about 120 fF of channel below vdd - Vt
+XMreplica_upper replica vss replica vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2.2 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ about 80 fF of channel above Vt
 Xreplica_sense replica replica_s vdd vss sense
-XMboost replica_boost replica vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMboost replica_boost replica vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.24 pd=3.58 ps=1.8 $ the pixel's boost pair
+XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.24 as=0.44 pd=1.8 ps=3.58
 
-* sense load as in a pixel, the tree input and 12 um of wire, with the detector in place of one tree input nfet and
-* part of its pfet
+* REPLICA LIFT
+* The replica is lifted to vdd as soon as pd_n is high. Its own pull-up takes 3.5 ns at ss_cold, and a trigger
+* soon after a close would find it still low: kick_end would then hold off the precharge and off would fall early.
+Xarmed pd_n armed vdd vss inv wn=0.84 wp=1.68
+XMlift replica armed vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ the replica near vdd 1 ns after a close at ss_cold
+
+* sense load as in the drawn pixel, the tree input and the extracted s net, with the detector in place of one tree
+* input nfet and part of its pfet
 XMload_n1 vss replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMload_p vdd replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Cload replica_s vss 1.8f
+Cload replica_s vss 7.3f $ the drawn pixel's s net
 
 * KICK END
-* kick ends once the replica is within 2% of ground. anode_low trips between 0.1 and 0.3 V over the corners, and the
-* gates after it cover the rest of the fall with the capacitor's high corner.
-Xanode_low replica anode_low vdd vss inv wn=4.2 wp=1.26 $ trips low
+* kick ends once the replica is within 2% of ground. anode_low trips near mid-supply, and the gates after it cover
+* the rest of the replica's fall.
+Xanode_low replica anode_low vdd vss inv wn=4.2 wp=1.26
 Xend1 anode_low end1 vdd vss inv wn=2.1 wp=4.2
 Xend2 end1 kick_end vdd vss inv wn=6.3 wp=14.7
 
 * OFF
 * off is released once the replica sense is above 90% of vdd, and rises in one gate at the close, ahead of pd and kick.
-* The replica's capacitor at its high corner sets the margin over the real senses: about 30 ps at ff_hot and 150 ps
-* at ss_cold.
+* The replica's channel capacitance sets the margin over the real senses, 35 to 40 ps at every corner.
 XMsense_high_n sense_high_n replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMsense_high_p sense_high_n replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xsense_ok sense_high_n sense_ok vdd vss inv wn=1.26 wp=3.78

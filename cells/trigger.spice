@@ -9,7 +9,7 @@ Xset trig d3 set_n vdd vss nand2 wn=2.52 wp=1.26 $ first gate of the opening pat
 
 * OPENING LATCH
 * cleared once the window is set, so the close never depends on trig's level
-Xq set_n qb trig_early vdd vss nand2 wn=2.52 wp=6.72 $ its pfet lifts about 40 fF of delay line, sequencer and row wire
+Xq set_n qb trig_early vdd vss nand2 wn=2.52 wp=10.08 $ its pfet lifts about 60 fF of delay line, sequencer and row wire
 Xqb reset_n trig_early qb vdd vss nand2 wn=0.84 wp=2.52 $ lifts Xq's wide gates, so trig_early falls soon after the window rises
 * qb rides up with the supply, so no opening is requested at power-up
 XMpower_up vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF of gate to vdd
