@@ -89,6 +89,7 @@ Xreplica replica kick pd pre_n rel vdd vss driver
 * follows the real senses by about 35 ps at both ends.
 XMreplica_lower replica vdd replica vss sky130_fd_pr__nfet_01v8 w=6.7 l=2.2 ad=1.94 as=1.94 pd=13.98 ps=13.98 $ about 120 fF of channel below vdd - Vt
 XMreplica_upper replica vss replica vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2.2 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ about 80 fF of channel above Vt
+XMreplica_arbiter vss replica vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the arbiter's input pair on anode_a0, the slowest anode
 Xreplica_sense replica replica_s vdd vss sense
 XMboost replica_boost replica vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.24 pd=3.58 ps=1.8 $ the pixel's boost pair
 XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.24 as=0.44 pd=1.8 ps=3.58
