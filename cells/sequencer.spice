@@ -86,10 +86,10 @@ Xreplica replica kick pd pre_n rel vdd vss driver
 * The SPAD junction is copied in thin-oxide channel rather than a MIM capacitor. A MIM copy is low at ff_hot and
 * high at ss_cold, so off fell before the real senses at ff_hot and 150 ps after them at ss_cold. The nfet holds
 * the lower part of the swing and the pfet the upper, and both lose range to the threshold at ss_cold, so off
-* follows the real senses by about 35 ps at both ends.
+* follows the real senses by 40 to 50 ps at every corner.
 XMreplica_lower replica vdd replica vss sky130_fd_pr__nfet_01v8 w=6.7 l=2.2 ad=1.94 as=1.94 pd=13.98 ps=13.98 $ about 120 fF of channel below vdd - Vt
 XMreplica_upper replica vss replica vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2.2 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ about 80 fF of channel above Vt
-XMreplica_arbiter vss replica vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the arbiter's input pair on anode_a0, the slowest anode
+XMreplica_arbiter vss replica vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the arbiter's input gates on anode_a0, the slowest anode, since their sources follow it
 Xreplica_sense replica replica_s vdd vss sense
 XMboost replica_boost replica vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.24 pd=3.58 ps=1.8 $ the pixel's boost pair
 XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.24 as=0.44 pd=1.8 ps=3.58
@@ -115,7 +115,6 @@ Xend2 end1 kick_end vdd vss inv wn=6.3 wp=14.7
 
 * OFF
 * off is released once the replica sense is above 90% of vdd, and rises in one gate at the close, ahead of pd and kick.
-* The replica's channel capacitance sets the margin over the real senses, 35 to 40 ps at every corner.
 XMsense_high_n sense_high_n replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMsense_high_p sense_high_n replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xsense_ok sense_high_n sense_ok vdd vss inv wn=1.26 wp=3.78
