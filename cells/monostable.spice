@@ -37,14 +37,14 @@ XMpc set_n reset_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 * LATCH
 * The set is gated by reset_n, so clear and the timeout win over a rising input.
 Xreset timeout clear reset_n vdd vss nor2
-Xq set_n qb q vdd vss nand2
+Xq set_n qb q vdd vss nand2 wn=1.68 wp=2.52 $ q lifts the output buffer, the dump and qb, and starts the hold-off after a photon
 Xqb reset_n q qb vdd vss nand2
 * qb rides up with the supply, so the latch powers up reset and the group stays closed
 XMpower_up vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 9 fF of gate to vdd
 Xidle q idle vdd vss inv wn=0.84 wp=0.84
 
 * OUTPUT BUFFER
-Xb1 q qn vdd vss inv wn=1.26 wp=2.52
+Xb1 q qn vdd vss inv wn=2.1 wp=4.2
 Xb2 qn out vdd vss inv wn=4.2 wp=8.4 $ window drives about 40 um of gate in the sequencer
 
 * EARLY TRIP
