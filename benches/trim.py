@@ -29,7 +29,7 @@ CODE_ORDER = ["dummy", "untrimmed", "longest", "shortest", "below", "above", "se
 # ARBITER DECK
 ANODE_HALF = 1.6e-9  # where trim_arbiter.spice expects the replayed anode's 50% point
 BRACKET = (-100e-12, 100e-12)  # the first two offsets of trim_arbiter.spice
-BISECTION_STEPS = 14
+BISECTION_STEPS = 11  # two bracket runs, then 200 ps halved to 0.39 ps, far under the trim step
 DECIDED = 0.1  # early must be within this fraction of vdd from a rail 1 ns after a ref edge
 AGREEMENT = 40e-12  # a decision on a gate further than this from 1.00 ns must be the right one
 

@@ -28,7 +28,7 @@ let step = 0
 
 * BRACKET, THEN BISECTION
 * each step prints the offset tried, ref's two 50% times and early 1 ns after each edge
-while step < 14
+while step < 11
   if step = 0
     let try = lo
   else

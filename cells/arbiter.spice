@@ -26,6 +26,15 @@ XMreset_early early_n ref vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=
 XMreset_late_side late_side ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMreset_early_side early_side ref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* SECOND REGENERATION
+* two gate delays after ref, each inner node gets a pull-down of its own, so the latch keeps regenerating once
+* the anode's fall has turned its input device off. Without them an anode near the flip point left the latch hanging
+* with late_n near 0.8 V and early_n near 1.1 V for 600 ps at ss_cold, and early was mid-rail 1 ns after ref.
+Xref_delay1 ref ref_d1 vdd vss inv wn=0.42 wp=0.84
+Xref_delay2 ref_d1 ref_late vdd vss inv wn=0.42 wp=0.84
+XMregen_late late_side ref_late vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMregen_early early_side ref_late vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * SLOPE PAIR
 * ref against ref_level adds ref's rise to the late side while the comparator resolves, so a slow corner's
 * later decision is offset by ref's rise in the meantime. The pair's current runs through a device gated by

@@ -26,7 +26,8 @@ Xinvert_half half half_n vdd vss inv
 * a leg that is switched out is parked on vdd through a copy of its switch, near the level of starve, because a
 * drain left to fall to ground kicks ibias at every code change and the next opening moves by up to 40 ps
 * every leg device is one unit of about 1.7 uA, the same 0.7/1 shape throughout, so the legs keep their binary
-* ratios; 9 base units set the span and the step at 1 ns, and fewer widen the span and coarsen the step
+* ratios; 11 base units set the span, and fewer widen it but push code 0 past 1.3 ns only at the cost of
+* a coarser step at 1 ns
 XMbase0 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMbase1 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMbase2 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -36,6 +37,8 @@ XMbase5 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203
 XMbase6 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMbase7 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMbase8 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMbase9 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMbase10 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 XMleg0_0 drain0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMswitch0 starve t0 drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -93,17 +96,19 @@ XMpark_half vdd half_n drain_half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 * the legs run all the time and are steered to ramp or to vdd, so starve and the legs' drains hold one level
 * and the shared ibias node is not kicked; hold cuts the path to ramp once it has tripped
 Xdump_gate in buffered dump_gate vdd vss nand2 wn=0.84 wp=0.84
-XMgo ramp in go_source vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgo ramp in go_source vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhold go_source buffered starve vss sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMdump vdd dump_gate starve vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* dump is weak so that starve idles low (0.53 V at code 31 at tt), and go then conducts early in the rise of in;
+* with starve at 0.73 V the ramp waited about 110 ps for in to pass 1.3 V
+XMdump vdd dump_gate starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * STARVED STAGE
 * only the fall of ramp is starved, so the rise of out is trimmed and its fall is fast
 XMprecharge ramp in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak, so it barely fights the legs while in rises
-XMramp_cap vss ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the rest of the ramp charge
+XMramp_cap vss ramp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ the rest of the ramp charge, sized for code 31 at 0.70 ns
 
 * OUTPUT
-Xsense ramp out vdd vss inv wn=1.26 wp=3.78 $ drives open directly, so no buffer adds to the fixed delay; its gate is most of the ramp charge
+Xsense ramp out vdd vss inv wn=0.63 wp=3.78 $ high trip, so the ramp's swing is short; drives open directly, with no buffer in the fixed delay
 Xbuffer out buffered vdd vss inv wn=0.84 wp=1.68 $ only the hold and dump gates
 XMsnap ramp out snap_source vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls ramp down once out starts to rise, so the trip is sharp
 XMsnap_enable snap_source in vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
