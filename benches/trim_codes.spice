@@ -15,14 +15,15 @@ trim code sweep, one trigger a code
 .func bit4(c) {floor(c/16) - 2*floor(c/32)}
 
 * FORCED CODE
-* each code is set 2.5 ns before its trigger, once the previous window has closed; the first trigger after the
-* supply ramp is not measured, and the chosen code runs twice because an opening still moves by a few ps with the
-* code of the period before
-Vforced0 forced0 0 PWL(0 {vdd*bit0(code_dummy)} {tfirst + 1*period - 2.5n} {vdd*bit0(code_dummy)} {tfirst + 1*period - 2.45n} {vdd*bit0(code_untrimmed)} {tfirst + 2*period - 2.5n} {vdd*bit0(code_untrimmed)} {tfirst + 2*period - 2.45n} {vdd*bit0(code_longest)} {tfirst + 3*period - 2.5n} {vdd*bit0(code_longest)} {tfirst + 3*period - 2.45n} {vdd*bit0(code_shortest)} {tfirst + 4*period - 2.5n} {vdd*bit0(code_shortest)} {tfirst + 4*period - 2.45n} {vdd*bit0(code_below)} {tfirst + 5*period - 2.5n} {vdd*bit0(code_below)} {tfirst + 5*period - 2.45n} {vdd*bit0(code_above)} {tfirst + 6*period - 2.5n} {vdd*bit0(code_above)} {tfirst + 6*period - 2.45n} {vdd*bit0(code_settle)} {tfirst + 7*period - 2.5n} {vdd*bit0(code_settle)} {tfirst + 7*period - 2.45n} {vdd*bit0(code_chosen)})
-Vforced1 forced1 0 PWL(0 {vdd*bit1(code_dummy)} {tfirst + 1*period - 2.5n} {vdd*bit1(code_dummy)} {tfirst + 1*period - 2.45n} {vdd*bit1(code_untrimmed)} {tfirst + 2*period - 2.5n} {vdd*bit1(code_untrimmed)} {tfirst + 2*period - 2.45n} {vdd*bit1(code_longest)} {tfirst + 3*period - 2.5n} {vdd*bit1(code_longest)} {tfirst + 3*period - 2.45n} {vdd*bit1(code_shortest)} {tfirst + 4*period - 2.5n} {vdd*bit1(code_shortest)} {tfirst + 4*period - 2.45n} {vdd*bit1(code_below)} {tfirst + 5*period - 2.5n} {vdd*bit1(code_below)} {tfirst + 5*period - 2.45n} {vdd*bit1(code_above)} {tfirst + 6*period - 2.5n} {vdd*bit1(code_above)} {tfirst + 6*period - 2.45n} {vdd*bit1(code_settle)} {tfirst + 7*period - 2.5n} {vdd*bit1(code_settle)} {tfirst + 7*period - 2.45n} {vdd*bit1(code_chosen)})
-Vforced2 forced2 0 PWL(0 {vdd*bit2(code_dummy)} {tfirst + 1*period - 2.5n} {vdd*bit2(code_dummy)} {tfirst + 1*period - 2.45n} {vdd*bit2(code_untrimmed)} {tfirst + 2*period - 2.5n} {vdd*bit2(code_untrimmed)} {tfirst + 2*period - 2.45n} {vdd*bit2(code_longest)} {tfirst + 3*period - 2.5n} {vdd*bit2(code_longest)} {tfirst + 3*period - 2.45n} {vdd*bit2(code_shortest)} {tfirst + 4*period - 2.5n} {vdd*bit2(code_shortest)} {tfirst + 4*period - 2.45n} {vdd*bit2(code_below)} {tfirst + 5*period - 2.5n} {vdd*bit2(code_below)} {tfirst + 5*period - 2.45n} {vdd*bit2(code_above)} {tfirst + 6*period - 2.5n} {vdd*bit2(code_above)} {tfirst + 6*period - 2.45n} {vdd*bit2(code_settle)} {tfirst + 7*period - 2.5n} {vdd*bit2(code_settle)} {tfirst + 7*period - 2.45n} {vdd*bit2(code_chosen)})
-Vforced3 forced3 0 PWL(0 {vdd*bit3(code_dummy)} {tfirst + 1*period - 2.5n} {vdd*bit3(code_dummy)} {tfirst + 1*period - 2.45n} {vdd*bit3(code_untrimmed)} {tfirst + 2*period - 2.5n} {vdd*bit3(code_untrimmed)} {tfirst + 2*period - 2.45n} {vdd*bit3(code_longest)} {tfirst + 3*period - 2.5n} {vdd*bit3(code_longest)} {tfirst + 3*period - 2.45n} {vdd*bit3(code_shortest)} {tfirst + 4*period - 2.5n} {vdd*bit3(code_shortest)} {tfirst + 4*period - 2.45n} {vdd*bit3(code_below)} {tfirst + 5*period - 2.5n} {vdd*bit3(code_below)} {tfirst + 5*period - 2.45n} {vdd*bit3(code_above)} {tfirst + 6*period - 2.5n} {vdd*bit3(code_above)} {tfirst + 6*period - 2.45n} {vdd*bit3(code_settle)} {tfirst + 7*period - 2.5n} {vdd*bit3(code_settle)} {tfirst + 7*period - 2.45n} {vdd*bit3(code_chosen)})
-Vforced4 forced4 0 PWL(0 {vdd*bit4(code_dummy)} {tfirst + 1*period - 2.5n} {vdd*bit4(code_dummy)} {tfirst + 1*period - 2.45n} {vdd*bit4(code_untrimmed)} {tfirst + 2*period - 2.5n} {vdd*bit4(code_untrimmed)} {tfirst + 2*period - 2.45n} {vdd*bit4(code_longest)} {tfirst + 3*period - 2.5n} {vdd*bit4(code_longest)} {tfirst + 3*period - 2.45n} {vdd*bit4(code_shortest)} {tfirst + 4*period - 2.5n} {vdd*bit4(code_shortest)} {tfirst + 4*period - 2.45n} {vdd*bit4(code_below)} {tfirst + 5*period - 2.5n} {vdd*bit4(code_below)} {tfirst + 5*period - 2.45n} {vdd*bit4(code_above)} {tfirst + 6*period - 2.5n} {vdd*bit4(code_above)} {tfirst + 6*period - 2.45n} {vdd*bit4(code_settle)} {tfirst + 7*period - 2.5n} {vdd*bit4(code_settle)} {tfirst + 7*period - 2.45n} {vdd*bit4(code_chosen)})
+* each code is set 5 ns before its trigger, after the previous window has closed even at code 0 at ss_cold. Set
+* 2.5 ns before, an opening still moved by up to 20 ps with the code of the period before, because a code change
+* kicks ibias through the legs' drains. The first trigger after the supply ramp is not measured, and the chosen
+* code runs twice.
+Vforced0 forced0 0 PWL(0 {vdd*bit0(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit0(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit0(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit0(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit0(code_longest)} {tfirst + 3*period - 5n} {vdd*bit0(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit0(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit0(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit0(code_below)} {tfirst + 5*period - 5n} {vdd*bit0(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit0(code_above)} {tfirst + 6*period - 5n} {vdd*bit0(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit0(code_settle)} {tfirst + 7*period - 5n} {vdd*bit0(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit0(code_chosen)})
+Vforced1 forced1 0 PWL(0 {vdd*bit1(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit1(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit1(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit1(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit1(code_longest)} {tfirst + 3*period - 5n} {vdd*bit1(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit1(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit1(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit1(code_below)} {tfirst + 5*period - 5n} {vdd*bit1(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit1(code_above)} {tfirst + 6*period - 5n} {vdd*bit1(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit1(code_settle)} {tfirst + 7*period - 5n} {vdd*bit1(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit1(code_chosen)})
+Vforced2 forced2 0 PWL(0 {vdd*bit2(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit2(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit2(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit2(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit2(code_longest)} {tfirst + 3*period - 5n} {vdd*bit2(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit2(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit2(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit2(code_below)} {tfirst + 5*period - 5n} {vdd*bit2(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit2(code_above)} {tfirst + 6*period - 5n} {vdd*bit2(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit2(code_settle)} {tfirst + 7*period - 5n} {vdd*bit2(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit2(code_chosen)})
+Vforced3 forced3 0 PWL(0 {vdd*bit3(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit3(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit3(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit3(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit3(code_longest)} {tfirst + 3*period - 5n} {vdd*bit3(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit3(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit3(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit3(code_below)} {tfirst + 5*period - 5n} {vdd*bit3(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit3(code_above)} {tfirst + 6*period - 5n} {vdd*bit3(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit3(code_settle)} {tfirst + 7*period - 5n} {vdd*bit3(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit3(code_chosen)})
+Vforced4 forced4 0 PWL(0 {vdd*bit4(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit4(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit4(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit4(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit4(code_longest)} {tfirst + 3*period - 5n} {vdd*bit4(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit4(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit4(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit4(code_below)} {tfirst + 5*period - 5n} {vdd*bit4(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit4(code_above)} {tfirst + 6*period - 5n} {vdd*bit4(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit4(code_settle)} {tfirst + 7*period - 5n} {vdd*bit4(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit4(code_chosen)})
 
 * SUPPLY AND BIAS
 Vdd vdd 0 PWL(0 0 1n {vdd})
