@@ -84,10 +84,27 @@ pre-arm, a one-gate close).
   bench starts them at 0 V, as a close leaves them.
 - **The code-31 opening at ss_cold had -45 ps of dead time on a 20 ns trigger after a close, 17 to 19 ps on the first
   opening.** Found by the deadtime bench once it opened through the delay line at codes 31 and 0
-  (`signoff sim signoff/meagate.toml deadtime --corner ss_cold --samples 2`). Under repair.
+  (`signoff sim signoff/meagate.toml deadtime --corner ss_cold --samples 2`). 3.5 ns after a close the replica anode
+  was still at 0.8 V, because its own pull-up is slow at ss_cold, so kick_end was still high and held pre_n 64 ps late,
+  and off fell with trig_early. A pfet gated by not(pd_n) now lifts the replica at every close.
+- **The precharge took 190 ps from trig_early to pre_n at ss_cold through three gates.** trig_early now drives pre_n
+  through one complex gate, and the opening at code 31 went from about 17 to about 100 ps of dead time at ss_cold on
+  the delay line of that time. A series pull-up on pre_n first released it 250 ps late; wider devices bring that to
+  80 ps.
 - **off fell 5 to 9 ps before the last sense passed 90% at ff_hot, with an anode 73 to 80 mV above ground** on the
   extracted pixel (`edge --corner ff_hot --samples 2`). The replica's MIM capacitor is at its low corner there, so the
-  replica runs ahead of the real anodes; at ss_cold it runs behind and lengthens off_delay. Under repair.
+  replica ran ahead of the real anodes, and at ss_cold it ran behind and lengthened off_delay by about 150 ps. The
+  replica's junction is now copied in thin-oxide channel (an nfet with its gate on vdd for the lower part of the swing
+  and a pfet with its gate on vss for the upper part), its sense matches the drawn pixel's (1.5 um boost pair, 7.3 fF),
+  and it carries half the arbiter's input gate, since that load makes anode_a0's sense the slowest of the group by 30 to
+  40 ps. off now falls 41 to 56 ps after the senses on edge at every corner, and the worst anode is at 40 mV at ff_hot.
+- **Photon to re-armed stays 9.58 ns at ss_cold against 9.5 ns (row rearm), after three recorded attempts.** (1) The
+  integrated sequencer gave 9.42 to 10.03 ns over two samples; (2) the one-gate precharge and the thin-oxide replica gave
+  9.64 ns nominal; (3) a wider latch output in the monostable brought rearm less hold-off from 1.72 to 1.65 ns and gave
+  9.58 ns nominal, 8.84 to 10.03 ns over eight pixel_mc samples. Over the samples rearm is the hold-off plus about
+  1.65 ns, and the hold-off's mismatch (sigma 0.39 ns at ss_cold) sets the spread, so rearm within 9.5 ns and a hold-off
+  of at least 7.2 ns cannot both hold at 3 sigma. Bias units of nine times the area were tried and reverted, since they
+  moved the current by 40%. The mismatch of the timers' bias copies is the next thing to cut.
 
 The notes below belong to the first-cut sequencer.
 
@@ -141,6 +158,28 @@ The notes below belong to the first-cut sequencer.
   mid-supply bridge threshold in the middle of the supply ramp. The reset bridge now samples at 50 mV, at the quiet
   start of the ramp.
 
+- **Code 31 opened at 838 ps at tt against 700.** The ramp waited about 110 ps for trig_early to pass 1.3 V, because
+  starve idled at 0.73 V, and the sense switched near 0.6 V. A weaker dump lets starve idle at 0.53 V, go is twice as
+  wide, the sense trips higher and there are 11 base units. The line alone at tt now gives 279 ps at code 31 and 902 ps
+  at code 0, fitted as 7 ps plus 12,003 ps / (13.4 + code). With the whole opening path, code 31 is 705 ps at tt and
+  953 ps at ss 1.62 V 27 C (`signoff sim signoff/meagate.toml trim --corner tt,ss_cold,ff_hot`), where the sequencer's
+  precharge interlock now sets it.
+- **The arbiter hung near 0.8 V for 600 ps at ss_cold.** When the anode fell during the decision, the input transistor
+  on the late side turned off and left that side no pull-down. Each inner node now has its own pull-down two gate
+  delays after ref. The regeneration time constant is 17 to 41 ps over the corners and temperatures, every offset down
+  to about 1e-4 ps decided within 0.83 ns in a scratch deck, and the flip-point search stops at 0.39 ps. Lowering the
+  mid-supply reference to centre the +12 ps flip point was tried and broke the decision at ss_cold.
+- **The code sweep depended on the code of the period before by up to 20 ps.** A code change kicks ibias through the
+  legs' drains. The sweep now sets each code 5 ns before its trigger, which leaves 3.5 ps.
+- **The step at 1.00 ns is 32.9 ps at ff_hot against the 30 ps target.** For a delay of a fixed part F plus K / (b +
+  code), the step at 1 ns is (1000 - F)^2 / K, and holding code 31 at 700 ps and code 0 at 1300 ps at tt bounds K. At
+  ff the fixed part is only about 325 ps, so the step there comes out above 30 ps. Not fixed.
+- **The trimmed error roughly doubled over temperature** (88.9 ps at ss_cold, -20 C, against the 60 ps stretch row).
+  The mirror's diode and leg shapes differ; diodes shaped like the legs gave +53 / -46 ps in a scratch run of the line
+  alone. Not fixed, since the bias block copies the same diode unit.
+- **The search's openings are 11 to 19 ps later than the code sweep's at the same code at tt and ff.** The cause is
+  not found.
+
 ## Trigger input
 
 - **Trigger to trig_early 180 ps at tt.** The latch drove a two-inverter buffer. The latch's output NAND now drives the
@@ -163,11 +202,11 @@ The notes below belong to the first-cut sequencer.
 
 ## Open after the first CI run
 
-- **Trim bench stops at ss_cold, 27 C.** The arbiter's output is still at 1.16 V when the search samples it at the end
-  of the first trial, because at ss no code brings the anode through 50% before ref. The bench fails rather than
-  guessing a decision. The fix belongs with a faster precharge at ss.
-- **pixel_mc sample 36 gives no value.** Its re-arm is cut short by the window's close, and the photon-to-re-armed
-  measurement has no off fall to find. The measurement should skip a re-arm that the close cuts short.
+- **Trim bench stopped at ss_cold, 27 C.** The arbiter's output was still at 1.16 V when the search sampled it, because
+  at ss no code brought the anode through 50% before ref. Fixed by the arbiter and precharge repairs above; the bench
+  now trims ss_cold at 27 C to 16.1 ps.
+- **pixel_mc sample 36 gave no value.** Its re-arm was cut short by the window's close, and the photon-to-re-armed
+  measurement had no off fall to find. The measurement now skips such a re-arm and counts it as rearm_cut_short.
 
 ## Simulation time
 
