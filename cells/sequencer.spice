@@ -27,9 +27,10 @@ XMkick_nend kick kick_end vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=3.65 
 
 * PRECHARGE SEEN
 * pug_copy is a driver's pull-up gate with its own precharge and release devices, and twice its capacitance. Its
-* precharge pfet is four times the driver's, so ready rises before the row's pull-up gates reach vdd - 0.3 V. Its
-* release nfet is half the driver's, so the row's pull-up gates are well below pug_copy when rel ends.
-XMcopy_pre pug_copy pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.15 ad=0.97 as=0.97 pd=7.3 ps=7.3
+* precharge pfet is 1.5 times the driver's, so ready rises as the row's pull-up gates reach vdd - 0.3 V and pd_n and
+* the kick buffer give the dead time. Its release nfet is half the driver's, so the row's pull-up gates are well below
+* pug_copy when rel ends.
+XMcopy_pre pug_copy pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 $ 80 ps of dead time at ff_hot; wider moves the code-31 opening ahead of the precharge
 XMcopy_rel pug_copy rel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMcopy_hold vss pug_copy vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMcopy_up vdd pug_copy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pull-up's gate

@@ -183,7 +183,7 @@ HALF = [
     ("n", 2.2, [0.15], ["anode_a", "kick", "vss"], False),  # XMkick
     ("n", 0.42, [2.0], ["anode_a", "pd", "vss"], False),  # XMkeep
     ("n", 0.42, [0.15], ["pug_a", "rel", "vss"], False),  # XMrel
-    ("p", 0.84, [0.15], ["pug_a", "pre_n", "vdd"], False),  # XMpre
+    ("p", 1.68, [0.15], ["pug_a", "pre_n", "vdd"], False),  # XMpre
     ("n", 2.0, [1.0], ["vss", "pug_a", "vss"], False),  # XMhold
 ]
 # The s row holds each side's s beside its own sense, and s_cross the short piece that reaches the other side's

@@ -91,6 +91,16 @@ pre-arm, a one-gate close).
   through one complex gate, and the opening at code 31 went from about 17 to about 100 ps of dead time at ss_cold on
   the delay line of that time. A series pull-up on pre_n first released it 250 ps late; wider devices bring that to
   80 ps.
+- **With the shorter delay line, the code-31 opening lost its dead time at every corner** (-45 ps at tt, -67 at
+  ss_cold, -24 at ff_hot, `deadtime --corner tt,ss_cold,ff_hot --samples 2`). The interlock's copy of the pull-up gate
+  had a precharge pfet four times the driver's and tripped near mid-supply, so ready rose well before the row's gates
+  reached vdd - 0.3 V. A slower copy alone could not serve both ends: a copy pfet of 1.26 um gave 45 ps at ff_hot but
+  held every code at ss 27 C behind the precharge (code 31 at 1059 ps, trim error 58.8 ps), and one of 1.05 um gave
+  75 ps at ff_hot with an even later floor. The driver's precharge pfet is now 1.68 um instead of 0.84 (schematic and
+  drawing, DRC and LVS clean), so the row precharges in about half the time, and the copy's pfet is 2.52 um, 1.5 times
+  the driver's. In scratch copies at two samples a corner this gave an opening dead time of 105 ps at tt, 166 at
+  ss_cold and 80 at ff_hot, and trim errors of 0.8, 20.1 and 1.7 ps at 27 C with code 31 at 700.5 ps at tt and 920 ps at
+  ss 1.62 V. Copy pfets of 1.68 and 2.1 um were run beside it (ff_hot 109 and 90 ps, ss trim error 14.1 and 20.8 ps).
 - **off fell 5 to 9 ps before the last sense passed 90% at ff_hot, with an anode 73 to 80 mV above ground** on the
   extracted pixel (`edge --corner ff_hot --samples 2`). The replica's MIM capacitor is at its low corner there, so the
   replica ran ahead of the real anodes, and at ss_cold it ran behind and lengthened off_delay by about 150 ps. The
