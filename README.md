@@ -18,7 +18,7 @@ precharges the pull-up gates again, so a re-arm only has to switch the pull-down
 trig ─► trigger latch ─┬─► delay_line (5-bit trim) ─► open ─┐
                        └─► precharge request ───────────────┤
    window (12 ns), hold-off (8 ns) with its pre-arm trip ───┴─► sequencer ─► kick pd pre_n rel off ─► pixel x8 ─► hit[7:0] ─► tree ─► out
-   replica driver + 150 fF + sense copy ─► ends kick, releases pre_n and off                                              │
+   replica driver + thin-oxide 150 fF + sense copy ─► ends kick, releases pre_n and off                                              │
  trim_sar ◄─ early ─ arbiter ◄─ ref, anode_a0                                                  hold-off ◄──────────────────┘
 ```
 
@@ -93,10 +93,18 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 
 ## Known shortfalls
 
-Every figure below the specification's limit, and every part not built yet, is listed in `signoff/pending` with its
-best figure, and CI prints that list. In short: the slow corner re-arms too late after a detection and cannot reach a
-1.00 ns opening, so the whole-circuit rows and the trim row fail at ss_cold; the layout of the pixel, the real-number
-model and the trim logic's own bench and flow are not built yet.
+Every binding row that is missed, and every part not built yet, is listed in `signoff/pending` with its best figure,
+and CI prints that list. In short:
+
+- Photon to re-armed is 9.585 ns at ss_cold against the 9.5 ns that the benches' photon placement allows (row
+  rearm). Over mismatch samples it follows the hold-off's own spread, so the timers' bias copies have to match better
+  before a 7.2 ns minimum hold-off and a 9.5 ns re-arm can both hold at 3 sigma.
+- The trimmed error over temperature (a stretch row) misses 60 ps at the temperature ends, and the local step at
+  1.00 ns is above 30 ps at ff_hot.
+- With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the
+  plan's 50 mV.
+- The real-number model, the trim logic's own bench, reset test and OpenROAD run, and their two planted faults, are
+  not built yet.
 
 ## Use
 
