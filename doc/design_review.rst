@@ -32,8 +32,9 @@ reading (S1 to S4) were simulated on the first-cut circuit.
    * - R3
      - off released on the senses' trip let a half-switched sense pass a false hit at ff_hot.
      - fatal
-     - A replica driver on a 150 fF kit capacitor with a sense copy releases pre_n and off after
-       a margin.
+     - A replica driver with a copy of the 150 fF junction and a sense copy releases pre_n and off
+       after a margin. The copy is thin-oxide channel, since a MIM copy ran ahead of the anodes at
+       ff_hot and behind them at ss_cold.
      - edge prints off_margin_ps over the 16 senses; pixel_mc prints it over 40 samples; top
        counts any output with no photon.
    * - R4
