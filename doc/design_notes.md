@@ -91,6 +91,11 @@ pre-arm, a one-gate close).
   through one complex gate, and the opening at code 31 went from about 17 to about 100 ps of dead time at ss_cold on
   the delay line of that time. A series pull-up on pre_n first released it 250 ps late; wider devices bring that to
   80 ps.
+- **pixel_mc sample 18 at ss_cold detects only the first of its two photons** (`signoff sim signoff/meagate.toml
+  pixel_mc --corner ss_cold`, all 40 samples). Its hold-off is 8.61 ns and it re-arms 10.39 ns after the photon, past
+  the second photon. Over the 40 samples the hold-off runs from 6.48 to 8.61 ns (sigma 0.43 ns) and the window from
+  10.99 to 13.42 ns, so mismatch moves each timer by about 6%, mostly from the ten-unit bias copies and the timers'
+  pfet mirrors. The pixel_mismatch row stays pending on this, with rearm.
 - **With the shorter delay line, the code-31 opening lost its dead time at every corner** (-45 ps at tt, -67 at
   ss_cold, -24 at ff_hot, `deadtime --corner tt,ss_cold,ff_hot --samples 2`). The interlock's copy of the pull-up gate
   had a precharge pfet four times the driver's and tripped near mid-supply, so ready rose well before the row's gates
