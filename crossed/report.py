@@ -29,15 +29,18 @@ def main(folder):
         "",
     ]
     for corner, conditions in CORNERS.items():
-        log = folder / f"{corner}.log"
         lines += [f"## {corner} ({conditions})", ""]
-        if not log.is_file():
+        logs = [folder / f"{corner}.log", *sorted(folder.glob(f"{corner}.rerun_*.log"))]
+        if not logs[0].is_file():
             lines += ["Not run: no log.", ""]
             continue
-        found = [line for line in log.read_text(errors="replace").splitlines()
-                 if line.startswith(("row ", "SIGNOFF")) or f" {corner}" in line.split(":")[0]
-                 or "error" in line.lower() or "failed" in line.lower()]
-        lines += ["```", *(found or ["(the log holds no figure)"]), "```", ""]
+        for log in logs:
+            if log.name != f"{corner}.log":
+                lines += [f"Rerun of {log.name.split('.rerun_')[1][:-4]} alone, after the first run timed out:", ""]
+            found = [line for line in log.read_text(errors="replace").splitlines()
+                     if line.startswith(("row ", "SIGNOFF")) or f" {corner}" in line.split(":")[0]
+                     or "error" in line.lower() or "failed" in line.lower()]
+            lines += ["```", *(found or ["(the log holds no figure)"]), "```", ""]
     sys.stdout.write("\n".join(lines))
 
 

@@ -223,6 +223,17 @@ The notes below belong to the first-cut sequencer.
 - **pixel_mc sample 36 gave no value.** Its re-arm was cut short by the window's close, and the photon-to-re-armed
   measurement had no off fall to find. The measurement now skips such a re-arm and counts it as rearm_cut_short.
 
+## Crossed corners
+
+- **`make crossed` on commit d7618c8 met every row at the four crossed corners but two** (doc/crossed_corners.md).
+  The stretch row trim_error_temp misses at -20 C (61.6 to 87.2 ps), as at the locked corners, and rearm at ss 1.62 V
+  -20 C with low passives is 9.585 ns, the same as at ss_cold, since the timers do not follow the passives. The window
+  stays within 11.6 to 12.4 ns and the hold-off at 7.25 ns or more at 1.98 V with high passives and at 1.62 V with low
+  passives.
+- **top timed out at two crossed corners in that run.** Its time-out of 5 minutes is a little over twice one run's
+  CPU time, and the run shared the machine with a 40-sample pixel_mc run and a top_typ run. top was rerun alone at
+  both corners, and the record shows both runs.
+
 ## Simulation time
 
 - **Every deck's `tran` step also set its largest internal step (5 to 10 ps), and CI took 4,409 s.** Each transient
