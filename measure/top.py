@@ -12,7 +12,7 @@ def trim_state(waves, moment, vdd):
     """The code and cal_done at a moment, each bit within a tenth of vdd from a rail."""
     time, levels = signal(waves, "time"), []
     if not time[0] <= moment <= time[-1]:
-        raise WaveformError(f"the search's end at {moment * 1e9:.1f} ns is outside the run")
+        raise WaveformError(f"{moment * 1e9:.1f} ns is outside the run")
     for name in ["code0", "code1", "code2", "code3", "code4", "cal_done"]:
         sample = float(signal(waves, name)[time.searchsorted(moment)])
         if min(abs(sample), abs(vdd - sample)) > 0.1 * vdd:
