@@ -50,9 +50,10 @@ pending:
 crossed: build
 	mkdir -p build/crossed
 	for corner in $(CROSSED); do \
-		signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 2 --out build/crossed/$$corner \
-			> build/crossed/$$corner.log 2>&1 || echo "signoff sim failed at $$corner" >> build/crossed/$$corner.log; \
-	done
+		( signoff sim crossed/crossed.toml $(CROSSED_BENCHES) --corner $$corner --samples 2 -j 2 \
+			--out build/crossed/$$corner > build/crossed/$$corner.log 2>&1 \
+			|| echo "signoff sim failed at $$corner" >> build/crossed/$$corner.log ) & \
+	done; wait
 	$(PYTHON) crossed/report.py build/crossed > doc/crossed_corners.md
 
 clean:

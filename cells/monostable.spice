@@ -2,15 +2,17 @@
 
 .subckt monostable in clear ibias out prearm vdd vss timing=12
 * ramp capacitor and charge current from the time in ns at tt, fitted at 7.4 and 12 ns
-* The early trip's gate adds to the ramp, so the charge current grows by a factor refitted at both times.
+* The early trip's gate adds to the ramp, and the trip's load is three times the first one's, so the charge current
+* grows by factors refitted at 7.3 and 12 ns.
 .param cap_w={0.6 + 0.435*(timing - 7.4)}
-.param charge_w={6*(1.527 - 0.00674*(timing - 7.4))*(1.856 - 0.0811*(timing - 7.4))}
+.param charge_w={(1.295 - 0.0066*(timing - 7.3))*6*(1.527 - 0.00674*(timing - 7.4))*(1.856 - 0.0811*(timing - 7.4))}
 * BIAS
-* The bias block draws a copy of the delay line's 10 uA out of ibias, so the mirror is one pfet diode. Short channels
-* keep the gate area on ibias small enough for the node to settle within a few ns of a fast supply ramp.
-XMdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short for a small gate area on ibias
+* The bias block draws four copies of the delay line's 10 uA out of ibias, so the mirror is one pfet diode and its
+* outputs are a quarter of its width per 10 uA. Short channels keep the gate area on ibias small enough for the node
+* to settle within a few ns of a fast supply ramp.
+XMdiode ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.75 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ 40 uA; short for a small gate area on ibias
 XMcharge ramp ibias vdd vdd sky130_fd_pr__pfet_01v8 w={charge_w} l=0.75 ad={0.29*charge_w} as={0.29*charge_w} pd={2*(charge_w+0.29)} ps={2*(charge_w+0.29)}
-XMload trip_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.75 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMload trip_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.75 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ 30 uA: the trip sits well above threshold, so ss_cold and ff_hot end together, 2% above tt (10 uA: 4% apart)
 
 * TIMING RAMP
 * Thin-oxide gate capacitance times a gate-source voltage at a copy of ibias sets the time, so neither the MIM
@@ -48,10 +50,11 @@ Xb1 q qn vdd vss inv wn=2.1 wp=4.2
 Xb2 qn out vdd vss inv wn=4.2 wp=8.4 $ window drives about 40 um of gate in the sequencer
 
 * EARLY TRIP
-* A copy of the trip nfet against a third of its load current trips about 1 ns ahead of the timeout at every corner.
+* A copy of the trip nfet against two thirds of its load current trips 1.0 to 1.1 ns ahead of the timeout at every
+* corner.
 * prearm is held until two gates after the latch resets, so it overlaps the fall of out in the sequencer.
 XMtrip_early early_n ramp vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ the trip nfet's size, so the lead tracks it
-XMload_early early_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.75 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_early early_n ibias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.75 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ two thirds of the trip's load: about 1 ns of lead
 XMearly_reset early_n q_late1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ clears the early trip ahead of the ramp's dump
 Xq_late1 qn q_late1 vdd vss inv
 Xq_late2 q_late1 q_late2 vdd vss inv

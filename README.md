@@ -112,10 +112,10 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 Every binding row that is missed, and every part not built yet, is listed in `signoff/pending` with its best figure,
 and CI prints that list. In short:
 
-- Photon to re-armed is 9.585 ns at ss_cold against the 9.5 ns that the benches' photon placement allows (row
-  rearm). Over mismatch samples it follows the hold-off's own spread, so the timers' bias copies have to match better
-  before a 7.2 ns minimum hold-off and a 9.5 ns re-arm can both hold at 3 sigma. For the same reason one of the 40
-  mismatch samples of pixel_mc at ss_cold (row pixel_mismatch) loses the photon that follows its 8.61 ns hold-off.
+- Over pixel_mc's 40 mismatch samples at ss_cold, photon to re-armed runs up to 9.87 ns and off_delay up to 503 ps,
+  against the 9.5 ns and 500 ps that hold at the nominal corners (rows rearm and off_delay). The delay line's own
+  bias diode sets about 3.4% of the timers' current, which leaves no room at 3 sigma between a hold-off of at least
+  7.2 ns at every corner and a re-arm within 9.5 ns.
 - The trimmed error over temperature (a stretch row) misses 60 ps at the temperature ends, and the local step at
   1.00 ns is above 30 ps at ff_hot.
 - With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the

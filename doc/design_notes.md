@@ -121,6 +121,24 @@ pre-arm, a one-gate close).
   of at least 7.2 ns cannot both hold at 3 sigma. Bias units of nine times the area were tried and reverted, since they
   moved the current by 40%. The mismatch of the timers' bias copies is the next thing to cut.
 
+- **Hold-off sigma of 0.45 ns at ss_cold, and ss_cold 4% longer than ff_hot (attempt 2 on pixel_mismatch, attempt 4
+  on rearm).** A small deck of the delay line's diode, the bias block and both monostables, run at 40 seeds at
+  ss_cold outside signoff, gave a hold-off of 7.59 ns nominal and a sigma of 0.45 ns; tt 7.30, ff_hot 7.25. Doubling
+  the width and length of one group at a time split the variance: the ten-unit bias copy about 4.3%, the delay line's
+  own diode about 3.4% (shared by both timers, and left alone, since the delay line's legs are ratioed to it), and the
+  pfet mirrors and trip about 2%. The trip's 10 uA load held the trip nfet near its threshold, where ss and cold add
+  to the ramp's charge. The copies are now forty units (40 uA per timer, pfet diode 24 um), the trip's load 30 uA and
+  the early trip's 20 uA (two thirds, for a lead of 1.0 to 1.1 ns), and the charge current refitted at 7.3 and 12 ns.
+  The small deck then gave 7.27 ns at tt, 7.43 at ss_cold and 7.42 at ff_hot, sigma 0.31 ns at ss_cold. pfet mirrors
+  of l=1.5 doubled the sigma (0.71 ns) and a low-threshold trip nfet left the spread as it was; both were dropped. A
+  load of 20 uA left ss_cold 1.3% above ff_hot, and 30 uA put it 1% below before the early trip was rescaled.
+  `signoff sim signoff/meagate.toml pixel_mc --corner ss_cold` (40 samples) then detected both photons in every
+  sample: hold-off 6.77 to 8.32 ns (sigma 0.32), photon to re-armed 8.55 to 9.87 ns (sigma 0.30), off_delay 466 to
+  503 ps. `top --corner tt,ss_cold,ff_hot` gave rearm 9.41 ns at ss_cold and a shortest hold-off of 7.22 ns at tt
+  (the first one after the supply ramp, about 0.1 ns shorter than the others at every corner). Over the 40 samples
+  the re-arm still passes 9.5 ns in some samples, and it cannot be brought inside 9.5 ns at 3 sigma while the
+  delay line's diode sets 3.4% of the timers' current; off_delay is over 500 ps in one sample, as before this change.
+
 The notes below belong to the first-cut sequencer.
 
 
