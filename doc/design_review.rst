@@ -197,7 +197,8 @@ Review of the revised plan
    * - V3
      - Photon to re-armed at ss_cold summed to 9.3 of 9.5 ns before mismatch.
      - serious
-     - Pre-arm; hold-off timing 7.3 ns, 7.2 ns at its shortest corner.
+     - Pre-arm; hold-off timing 7.3 ns, shortest at tt; forty-unit bias copies and a 30 uA trip
+       load, so the slow and fast corners end together and mismatch is smaller.
      - Rows holdoff and rearm on top; pixel_mc prints both; the crossed corners in doc/crossed_corners.md.
    * - V4
      - A reset held until vdd passed 1.62 V never ended at ss_cold.

@@ -116,6 +116,8 @@ and CI prints that list. In short:
   against the 9.5 ns and 500 ps that hold at the nominal corners (rows rearm and off_delay). The delay line's own
   bias diode sets about 3.4% of the timers' current, which leaves no room at 3 sigma between a hold-off of at least
   7.2 ns at every corner and a re-arm within 9.5 ns.
+- At the crossed corner ss 1.98 V -20 C the hold-off is 7.09 ns, under its 7.2 ns minimum, because the timers'
+  charge current still rises with vdd at the slow, cold corner (doc/crossed_corners.md).
 - The trimmed error over temperature (a stretch row) misses 60 ps at the temperature ends, and the local step at
   1.00 ns is above 30 ps at ff_hot.
 - With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the

@@ -248,7 +248,16 @@ The notes below belong to the first-cut sequencer.
   -20 C with low passives is 9.585 ns, the same as at ss_cold, since the timers do not follow the passives. The window
   stays within 11.6 to 12.4 ns and the hold-off at 7.25 ns or more at 1.98 V with high passives and at 1.62 V with low
   passives.
-- **top timed out at two crossed corners in that run.** Its time-out of 5 minutes is a little over twice one run's
+- **With the 30 uA trip load, the hold-off is 7.09 ns at ss 1.98 V -20 C** (`make crossed` on commit c120af1, top at
+  ss_cold_high_vdd, against at least 7.2 ns). Every other row of the four crossed corners was met but the stretch row
+  trim_error_temp (67.8 ps at ff 1.62 V -20 C, 89.0 ps at ss 1.62 V -20 C with low passives), and the run took
+  20.6 minutes with its corners in parallel. In the small timer deck at ss -20 C the hold-off falls 4.1% from 1.62 V
+  to 1.98 V (3.2% with the old 10 uA load), and 1.2% at ff 85 C. The charge pfet's current grows with the headroom
+  above the ramp, which is least at ss 1.62 V -20 C, where the trip now sits near 1 V. A charge pfet of twice the
+  length still fell 3.4%. Centring the hold-off 1.5% higher to clear 7.2 ns there puts rearm at ss_cold back over
+  9.5 ns, so the miss is listed in `signoff/pending` (crossed_holdoff). The next step is a ramp discharged from vdd
+  by the bias block's cascoded nfet units into a pfet trip, so neither the current nor the swing follows vdd.
+- **top timed out at two crossed corners in the run of d7618c8.** Its time-out of 5 minutes is a little over twice one run's
   CPU time, and the run shared the machine with a 40-sample pixel_mc run and a top_typ run. top was rerun alone at
   both corners, and the record shows both runs.
 
