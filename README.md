@@ -25,20 +25,20 @@ trig ─► trigger latch ─┬─► delay_line (5-bit trim) ─► open ─�
 ## Results
 
 <!-- results from signoff -->
-From the spec/table.md of the clean-clone CI run of commit d7618c8 on 2026-12-20 (`.ci/run` with an empty HOME, exit 0, 93 tests passed, SIGNOFF OPEN for meagate and SIGNOFF PASS for the drawn pixel). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is 217 ps at worst (ss_cold), extracted, in the same run.
+From the spec/table.md of the clean-clone CI run of commit ddc97ac on 2026-12-20 (`.ci/run` with an empty HOME, exit 0, 93 tests passed, SIGNOFF OPEN for meagate and SIGNOFF PASS for the drawn pixel). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is 217 ps at worst (ss_cold), extracted, in the same run.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.07 | ps | ss_cold | 183.43 | 235.07 | met on the schematic |
-| Gate-on anode edge at typical (stretch) | at most 350 | 203.54 | ps | tt | 203.54 | 203.54 | met on the schematic (stretch) |
+| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.46 | ps | ss_cold | 183.43 | 235.46 | met on the schematic |
+| Gate-on anode edge at typical (stretch) | at most 350 | 203.46 | ps | tt | 203.46 | 203.46 | met on the schematic (stretch) |
 | Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 50.083 | ps | ff_hot, 3sigma of 30 samples | 50.083 | 184.91 | met on the schematic |
-| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.6272 | mV | ff_hot | 5.6272 | 5.6272 | met on the schematic |
-| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.244 | ps | tt | 11.347 | 12.244 | met on the schematic |
-| Photons detected of two: one in the window, one after the hold-off (every sample) | at least 2 | 1 |  | ss_cold sample 18 | 1 | 2 | missed on the schematic |
-| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 20.147 | ps | ss_cold temp=27 | 0.77773 | 20.147 | met on the schematic |
-| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 87.177 | ps | ss_cold temp=-20 | 28.856 | 87.177 | missed on the schematic (stretch) |
-| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 863.71 | ps | tt temp=-20 | 716.93 | 1036.3 | measured on the schematic (stretch) |
-| Supply power with 40 MHz triggers and no detections | at most 1.5 | 0.94105 | mW | tt | 0.94105 | 0.94105 | met on the schematic |
+| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.7904 | mV | ff_hot | 5.7904 | 5.7904 | met on the schematic |
+| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.301 | ps | tt | 11.382 | 12.301 | met on the schematic |
+| Photons detected of two: one in the window, one after the hold-off (every sample) | at least 2 | 2 |  | ss_cold sample 1 | 2 | 2 | met on the schematic |
+| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 18.477 | ps | ss_cold temp=27 | 1.2607 | 18.477 | met on the schematic |
+| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 89.039 | ps | ss_cold temp=-20 | 35.763 | 89.039 | missed on the schematic (stretch) |
+| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 863.19 | ps | tt temp=-20 | 715.64 | 1035.5 | measured on the schematic (stretch) |
+| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0613 | mW | tt | 1.0613 | 1.0613 | met on the schematic |
 | Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 |  | ps |  |  |  | not measured |
 | Whole circuit, long run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit, short run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
@@ -47,10 +47,10 @@ From the spec/table.md of the clean-clone CI run of commit d7618c8 on 2026-12-20
 | Routing, DRC and antenna violations of the trim logic's OpenROAD run | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Every window of the short whole-circuit run | at least 11, at most 13 | 12.427 | ns | ss_cold | 11.686 | 12.427 | met on the schematic |
-| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2179 | ns | ff_hot | 7.2179 | 7.686 | met on the schematic |
-| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.5851 | ns | ss_cold | 8.319 | 9.5851 | missed on the schematic |
-| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.11 | ps | ss_cold | 246.54 | 471.11 | met on the schematic |
+| Every window of the short whole-circuit run | at least 11, at most 13 | 12.312 | ns | ff_hot | 11.909 | 12.312 | met on the schematic |
+| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2245 | ns | tt | 7.2245 | 7.5683 | met on the schematic |
+| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.4071 | ns | ss_cold | 8.4916 | 9.4071 | met on the schematic |
+| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.11 | ps | ss_cold | 246.53 | 471.11 | met on the schematic |
 | A SPAD of 1 mA peak avalanche current, one photon after off's release, reported on out within 1 ns | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 <!-- end of results -->
 
@@ -63,21 +63,21 @@ The two plots are drawn by `doc/plots.py` (it needs matplotlib) from the wavefor
 ## Simulation time
 
 <!-- minutes from signoff -->
-The same CI run took 2418 s of wall time on 8 cores. For its first 27 minutes it shared the machine with `make crossed` (about 135 CPU minutes of its own), so both the wall time and the minutes below are longer than a run alone. A run's minutes are the time from its first file to its last, one ngspice thread a run.
+The same CI run took 2149 s of wall time on 8 cores, alone on the machine. A run's minutes are the time from its first file to its last, one ngspice thread a run.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| deadtime | 90 | 138.5 | 2.4 |
-| detect | 3 | 2.4 | 0.8 |
-| droop | 1 | 1.6 | 1.6 |
-| edge | 3 | 1.5 | 0.6 |
-| pixel_mc | 40 | 43.7 | 1.8 |
-| power | 1 | 4.1 | 4.1 |
-| skew | 3 | 40.1 | 13.6 |
-| top | 3 | 6.8 | 2.5 |
-| top_typ | 1 | 7.6 | 7.6 |
-| trim | 9 | 41.1 | 5.0 |
-| all | | 287.5 | |
+| deadtime | 90 | 67.9 | 1.0 |
+| detect | 3 | 3.5 | 1.2 |
+| droop | 1 | 0.7 | 0.7 |
+| edge | 3 | 1.4 | 0.5 |
+| pixel_mc | 40 | 37.0 | 1.1 |
+| power | 1 | 5.5 | 5.5 |
+| skew | 3 | 35.5 | 12.3 |
+| top | 3 | 8.8 | 3.1 |
+| top_typ | 1 | 11.2 | 11.2 |
+| trim | 9 | 55.6 | 6.5 |
+| all | | 226.9 | |
 <!-- end of minutes -->
 
 ## Ports
