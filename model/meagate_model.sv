@@ -1,0 +1,98 @@
+// Real-number model of meagate: the gate-opening delay of each trim code, the window, the hold-off and the
+// early/late arbiter, for the trim search's own bench and for records too long for the transistors.
+//
+//   delay(code, half) = T_FIXED_NS + Q_STAGE_FC / I_starve
+//   I_starve          = I_UNIT_UA * (N_BASE + code + half / 2)
+//
+// The fixed part is the trigger latch, the delay line's unstarved stages, pd and kick and the anode's fall to 50%.
+// The starved part is the charge that the starving current draws from the starved stage's ramp before its output
+// trips, over that current: the base legs, the binary legs of the code and the half-weight leg. fC over uA is ns.
+`timescale 1ns / 1ps
+
+module meagate_model #(
+    parameter real T_FIXED_NS   = 0.49,  // fixed part of the opening (defaults: the tt span, 0.70 to 1.30 ns)
+    parameter real Q_STAGE_FC   = 15.2,  // charge of the starved stage's ramp to its trip
+    parameter real I_UNIT_UA    = 1.7,   // current of one leg unit
+    parameter real N_BASE       = 11.0,  // leg units that are always on
+    parameter real T_WINDOW_NS  = 12.0,  // opening to close
+    parameter real T_HOLDOFF_NS = 7.3,   // hit to the end of the hold-off
+    parameter real T_FLIP_NS    = 0.0    // the arbiter says early while anode_a0 passes 50% before ref + T_FLIP_NS
+) (
+    input  logic       trig,     // rising edge starts a period
+    input  logic       ref_in,   // the arbiter samples on its rising edge
+    input  logic [4:0] code,
+    input  logic       half,
+    input  logic       hit,      // a detection: starts the hold-off while the window is open
+    output logic       open,     // anode_a0 below 50% and the group armed
+    output logic       window,   // from the opening to the close
+    output logic       holdoff,
+    output logic       early,    // the arbiter's decision at the last ref edge
+    output real        delay_ns  // opening delay of the code and half applied now
+);
+
+  function automatic real opening_delay(input logic [4:0] c, input logic h);
+    return T_FIXED_NS + Q_STAGE_FC / (I_UNIT_UA * (N_BASE + real'(c) + (h ? 0.5 : 0.0)));
+  endfunction
+
+  realtime opened_at;  // when the current period's anode passed 50%, or -1 before it has
+  realtime ref_at;     // the last rising edge of ref
+  real     d_trig;     // the delay set at the last trigger
+  logic    open_event, close_event, rearm_event, decide_event;  // each toggles when its time comes
+
+  assign delay_ns = opening_delay(code, half);
+
+  initial begin
+    open      = 1'b0;
+    window    = 1'b0;
+    holdoff   = 1'b0;
+    early     = 1'b0;
+    opened_at = -1.0;
+    ref_at    = 0.0;
+    {open_event, close_event, rearm_event, decide_event} = 4'b0;
+  end
+
+  // OPENING AND WINDOW
+  // The code and half in place at the trigger set the delay, as the delay line's legs are steered before it fires.
+  always @(posedge trig) begin
+    d_trig = opening_delay(code, half);
+    opened_at = -1.0;
+    open_event <= #(d_trig) ~open_event;
+  end
+
+  always @(open_event) begin
+    opened_at = $realtime;
+    window = 1'b1;
+    open = !holdoff;
+    close_event <= #(T_WINDOW_NS) ~close_event;
+  end
+
+  always @(close_event) begin
+    window = 1'b0;
+    open   = 1'b0;
+  end
+
+  // HOLD-OFF
+  // A hit closes the group for the hold-off; it re-arms only if the window is still open then.
+  always @(posedge hit) begin
+    if (open && !holdoff) begin
+      holdoff = 1'b1;
+      open    = 1'b0;
+      rearm_event <= #(T_HOLDOFF_NS) ~rearm_event;
+    end
+  end
+
+  always @(rearm_event) begin
+    holdoff = 1'b0;
+    open    = window;
+  end
+
+  // ARBITER
+  // The decision is known T_FLIP_NS after ref (at once if T_FLIP_NS is negative), and holds until the next one.
+  always @(posedge ref_in) begin
+    ref_at = $realtime;
+    decide_event <= #(T_FLIP_NS > 0.0 ? T_FLIP_NS : 0.0) ~decide_event;
+  end
+
+  always @(decide_event) early = (opened_at >= 0.0) && (opened_at < ref_at + T_FLIP_NS);
+
+endmodule
