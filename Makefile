@@ -58,3 +58,9 @@ crossed: build
 
 clean:
 	rm -rf build
+
+# LOGIC RECORDS
+.PHONY: trim_short_trigger
+
+trim_short_trigger:
+	$(PYTHON) benches/trim_short_trigger.py
