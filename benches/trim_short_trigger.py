@@ -55,9 +55,9 @@ def record(lines, commit, date):
         text.append(f"| {step} | {fraction} | {short} | {long} | {'yes' if short == long else 'no'} |")
     text += [
         "",
-        f"{len(rows) - mismatches} of {len(rows)} searches end on the same code with both pulse widths, and the "
-        f"searches' own checks (the nearer code, done after six trials, steps only at the window's end) failed "
-        f"{failures} times.",
+        f"{len(rows) - mismatches} of the {len(rows)} placements end on the same code with both pulse widths. "
+        f"{failures} of the searches' own checks failed (the nearer code, done after six trials, steps only at the "
+        "window's end).",
         "",
         "The model takes only the trigger's rising edge, so this record covers the logic's clocking and not the "
         "trigger latch on transistors. No search with 1 ns pulses has been run on the transistors.",
