@@ -133,12 +133,37 @@ module sar_case import sar_tally::*; #(
 
   // SEARCH
   // cal rises CAL_NS after a trigger, and the window ends after it are counted up to the one that raises done.
+  // Each one is checked against the step that the arbiter's decision calls for.
+  logic [4:0] code_before;
+  logic       early_before;
+
+  always @(negedge window) begin
+    code_before  = code;
+    early_before = early;
+  end
+
+  task automatic check_step(input int ends);
+    logic [4:0] expected;
+    int         bit_index;
+    expected = code_before;
+    if (ends == 1) expected = 5'b10000;
+    else if (ends <= 6) begin
+      bit_index = 6 - ends;
+      if (early_before) expected[bit_index] = 1'b0;
+      if (bit_index > 0) expected[bit_index-1] = 1'b1;
+    end else if (!early_before && code_before != 5'd31) expected = code_before + 5'd1;
+    check(code === expected && half === (ends == 6) && done === (ends == 7),
+          $sformatf("window end %0d of the search, early %b: code %b half %b done %b, expected code %b", ends,
+                    early_before, code, half, done, expected));
+  endtask
+
   task automatic count_ends(output int ends);
     ends = 0;
     while (ends < END_LIMIT) begin
       @(negedge window);
       #0.001;
       ends = ends + 1;
+      if (ends <= SEARCH_ENDS) check_step(ends);
       if (done === 1'b1) break;
     end
   endtask
