@@ -24,8 +24,8 @@ module sar_case import sar_tally::*; #(
 
   // MODEL PLACEMENT
   // The fixed part is held at 0.35 ns and the base legs and charge are solved so that the delay of LOW_CODE is
-  // 1.00 ns plus FRACTION steps and the next code's is one step less. Pairs whose base legs would fall below one are
-  // rejected as a failure, because the model's current would not stay positive down to code 0.
+  // 1.00 ns plus FRACTION steps and the next code's is one step less. A placement that leaves less than one base leg
+  // counts as a failure, because the model's form cannot give that step at that code with this fixed part.
   localparam real FIXED_NS = 0.35;
   localparam real UNIT_UA  = 1.7;
   localparam real STEP_NS  = STEP_PS / 1000.0;
@@ -34,13 +34,13 @@ module sar_case import sar_tally::*; #(
   localparam real CHARGE   = STEP_NS * LEGS * (LEGS + 1.0) * UNIT_UA;
 
   // STIMULUS TIMING
-  localparam real FIRST_NS   = 5.0;
-  localparam real PERIOD_NS  = 25.0;   // 40 MHz
-  localparam real REF_NS     = 1.000;
-  localparam real CAL_NS     = 20.0;   // cal moves 20 ns after a trigger, past the window's end
-  localparam int  PERIODS    = 40;
+  localparam real FIRST_NS    = 5.0;
+  localparam real PERIOD_NS   = 25.0;  // 40 MHz
+  localparam real REF_NS      = 1.000;
+  localparam real CAL_NS      = 20.0;  // cal moves 20 ns after a trigger, past the window's end
+  localparam int  PERIODS     = 40;
   localparam int  SEARCH_ENDS = 7;     // the start, five bit trials and the rounding trial
-  localparam int  END_LIMIT  = 12;
+  localparam int  END_LIMIT   = 12;
 
   logic       trig, ref_in, cal, rst_n;
   logic       window, early, half, done;
