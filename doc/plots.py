@@ -1,5 +1,6 @@
-"""Draws the datasheet's plots from the waveforms of a signoff run: python3 doc/plots.py build/signoff/meagate/spec"""
+"""Draws the datasheet's plots from a signoff run's waveforms and values: python3 doc/plots.py build/signoff/meagate/spec"""
 
+import csv
 import sys
 from pathlib import Path
 
@@ -9,9 +10,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from measure.skew import delay  # noqa: E402
 from measure.waveform import SIDES, anode, read, signal  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
+CORNERS = [("tt", 1.8, "tab:blue"), ("ss_cold", 1.62, "tab:red"), ("ff_hot", 1.98, "tab:green")]
 
 
 def edge(folder):
@@ -49,7 +52,48 @@ def period(folder):
     figure.savefig(HERE / "top_tt.png")
 
 
+def skew(folder):
+    figure, axes = plt.subplots(figsize=(6, 3.2), dpi=100)
+    names = [anode(pixel, side)[len("anode_"):] for pixel, side in SIDES]
+    for corner, vdd, colour in CORNERS:
+        waves = read(folder / "skew" / corner / "skew.txt")
+        delays = [delay(waves, f"ph_{name}", vdd) * 1e12 for name in names]
+        axes.plot(range(len(names)), [value - min(delays) for value in delays], "o-", color=colour, label=corner)
+    axes.set_xticks(range(len(names)), names, fontsize=7)
+    axes.set_xlabel("SPAD")
+    axes.set_ylabel("photon to out, less the fastest (ps)")
+    axes.set_title("Detection-to-output skew, nominal devices")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(HERE / "skew.png")
+
+
+def timers(folder):
+    values = {}
+    with open(folder / "values.csv") as table:
+        for row in csv.DictReader(table):
+            if row["row"] in ("window", "holdoff", "rearm"):
+                values.setdefault((row["row"], row["where"]), []).append(float(row["value"]))
+    figure, axes = plt.subplots(1, 3, figsize=(7, 3), dpi=100)
+    for axis, (name, label, low, high) in zip(axes, [("window", "window (ns)", 11.0, 13.0),
+                                                    ("holdoff", "hold-off (ns)", 7.2, None),
+                                                    ("rearm", "photon to re-armed (ns)", None, 9.5)]):
+        for index, (corner, _, colour) in enumerate(CORNERS):
+            found = values.get((name, corner), [])
+            axis.plot([index] * len(found), found, "o", color=colour, alpha=0.7)
+        for limit in (low, high):
+            if limit is not None:
+                axis.axhline(limit, color="0.4", ls="--", lw=0.8)
+        axis.set_xticks(range(len(CORNERS)), [corner for corner, _, _ in CORNERS], fontsize=7)
+        axis.set_title(label, fontsize=9)
+    figure.suptitle("Every window and hold-off of the short whole-circuit run", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(HERE / "timers.png")
+
+
 if __name__ == "__main__":
     runs = Path(sys.argv[1])
     edge(runs)
     period(runs)
+    skew(runs)
+    timers(runs)
