@@ -21,8 +21,9 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - serious
      - No lag on ref. A sixth trial adds a half-weight starving leg and adds one code if the
        gate is still late.
-     - trim bench prints the chosen code and both neighbours' delays; the logic bench of the
-       search is still to come (pending).
+     - trim bench prints the chosen code and both neighbours' delays; sar_bench places 1.00 ns at
+       0.1, 0.4, 0.6 and 0.9 of a step on both sides at 20, 27 and 33 ps steps and checks the
+       nearer code (row sar_bench).
    * - R2
      - The fixed part of the opening was 0.5 to 0.7 ns at tt, so no code reached 1.00 ns at ss.
      - fatal
@@ -69,8 +70,9 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - Stepping the search on trig's fall assumed a wide trigger.
      - minor
      - The search steps at the window's end.
-     - trim_sar.sv clocks on the inverted window; the 1 ns trigger trim run is still to come
-       (pending).
+     - trim_sar.sv clocks on the inverted window; sar_bench checks that the code steps only at
+       the window's end for 0.5, 1 and 20 ns triggers, and `make trim_short_trigger` records the
+       same code with 1 ns and 4 ns pulses through the model (doc/trim_short_trigger.md).
    * - R10
      - A re-arm cut short by the window's end overlapped precharge and release.
      - minor
@@ -83,14 +85,14 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - The trigger block latches the opening request on trig's rising edge and clears it once the
        window is set, so the delay line and the sequencer see the same request for any width.
      - top runs a 0.5 ns and a 20 ns trigger at every corner; top_typ runs both at tt. The
-       deadtime bench still uses a 4 ns trigger (pending).
+       deadtime bench opens with 0.5 ns and 20 ns triggers at codes 31 and 0 (C7).
    * - S2
      - The MIM capacitor's corner alone moved the window outside 11.0 to 13.0 ns.
      - serious
      - Thin-oxide accumulation capacitor, charged from a copy of ibias, with a trip set by a gate
        voltage, not by vdd.
-     - rows window and holdoff on every window of top at the three corners; crossed corners are
-       still to be run (pending).
+     - rows window and holdoff on every window of top at the three corners; the crossed corners
+       in doc/crossed_corners.md.
    * - S3
      - A photon between the anodes' arming and off's release came out late, and nothing bounded
        that interval.
