@@ -58,3 +58,7 @@ crossed: build
 
 clean:
 	rm -rf build
+
+# LOGIC FLOW
+sar_flow:
+	$(PYTHON) flow/sar_flow.py
