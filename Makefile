@@ -60,7 +60,11 @@ clean:
 	rm -rf build
 
 # LOGIC RECORDS
-.PHONY: trim_short_trigger
+.PHONY: trim_short_trigger sar_flow
 
 trim_short_trigger:
 	$(PYTHON) benches/trim_short_trigger.py
+
+# LOGIC FLOW
+sar_flow:
+	$(PYTHON) flow/sar_flow.py
