@@ -4,7 +4,7 @@ meagate whole circuit from a supply ramp, a trim search, then ten periods at 40 
 .include fixture.spice
 .include search.spice
 * the trim search runs first, so the photon periods meet the trimmed code with the logic acting
-.param tsearch=26n tfirst=167n period=25n twidth=4n
+.param tsearch=26n tfirst=187n period=25n twidth=4n
 .param tw4=0.5n tw5=20n tw8=0.5n
 .param t_early=2.2n t_inside=9.2n t_pair=11.75n t_late=11.3n t_after=16n
 * the photon between the arming and off's release follows its own anode's fall
@@ -45,11 +45,11 @@ Xph_b7 anode_b7 enable_b7 ph_b7 armed_photon delay={t_armed}
 .control
 set num_threads=1
 save v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off) v(ph_a0) v(ph_a1) v(ph_a2) v(ph_a3) v(ph_a5) v(ph_a6) v(ph_a7) v(ph_b0) v(ph_b1) v(ph_b2) v(ph_b3) v(ph_b4) v(ph_b6) v(ph_b7) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done)
-tran 10p 417n 0 50p
+tran 10p 437n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata top.txt v(vdd) v(trig) v(out) v(anode_a0) v(xdut.window) v(xdut.holdoff) v(xdut.off) v(ph_a0) v(ph_a1) v(ph_a2) v(ph_a3) v(ph_a5) v(ph_a6) v(ph_a7) v(ph_b0) v(ph_b1) v(ph_b2) v(ph_b3) v(ph_b4) v(ph_b6) v(ph_b7) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done)
-echo trim search ends by 1.64e-07
+echo trim search ends by 1.84e-07
 echo photon a1 1
 echo photon b3 1
 echo photon a6 1

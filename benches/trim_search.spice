@@ -15,8 +15,8 @@ Vrst rst_source 0 PWL(0 0 25n 0 25.1n {vdd})
 Rrst rst_source rst_n 50
 
 * CALIBRATION
-* cal rises after the first trigger, whose decision at code 10000 is the first one after the ramp; the search
-* then starts at that trigger's window end and takes one trigger a trial
+* cal rises after the first trigger, whose decision at code 10000 is the first one after the ramp; that
+* trigger's window end samples cal, the next one starts the search, and it takes one trigger a trial
 Vcal cal_source 0 PWL(0 0 {tfirst + 1.5n} 0 {tfirst + 1.6n} {vdd})
 Rcal cal_source cal 50
 
@@ -57,7 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(trig) v(ref) v(anode_a0) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done) v(xdut.early) v(xdut.window)
-tran 10p 160n 0 50p
+tran 10p 182n 0 50p
 wrdata search.txt v(trig) v(ref) v(anode_a0) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done) v(xdut.early) v(xdut.window)
 .endc
 .end

@@ -28,9 +28,9 @@ set_output_delay -clock window_end -max [expr {$period - ($next_trigger - $mirro
 set_output_delay -clock window_end -min 0.0 $code_outputs
 
 # ASYNCHRONOUS INPUTS
-# rst_n and cal change at any time against the window. Their paths to every register are bounded, so that the span
-# in which an edge reaches some registers and not others stays short, and they have no hold or removal check. The
-# input delay of zero only gives the bound its start.
+# rst_n and cal change at any time against the window. cal reaches only its sampling register, and rst_n's release
+# reaches every register, so both paths are bounded to keep that span short, and they have no hold or removal check.
+# The input delay of zero only gives the bound its start.
 set async_inputs [get_ports {rst_n cal}]
 set_input_delay -clock window_end 0.0 $async_inputs
 set_max_delay 3.0 -ignore_clock_latency -from $async_inputs

@@ -112,7 +112,7 @@ module sar_bench;
           .FRACTION   (0.6),
           .EXPECTED   (8),
           .SCENARIO   (RESET_MID),
-          .RESET_AFTER(r == 0 ? 3 : r == 1 ? 6 : 8)
+          .RESET_AFTER(r == 0 ? 3 : r == 1 ? 7 : 9)
       ) run (
           .found()
       );

@@ -39,7 +39,7 @@ module sar_case import sar_tally::*; #(
   localparam real REF_NS      = 1.000;
   localparam real CAL_NS      = 20.0;  // cal moves 20 ns after a trigger, past the window's end
   localparam int  PERIODS     = 40;
-  localparam int  SEARCH_ENDS = 7;     // the start, five bit trials and the rounding trial
+  localparam int  SEARCH_ENDS = 8;     // cal's sample, the start, five bit trials and the rounding trial
   localparam int  END_LIMIT   = 12;
 
   logic       trig, ref_in, cal, rst_n;
@@ -135,10 +135,12 @@ module sar_case import sar_tally::*; #(
   // cal rises CAL_NS after a trigger, and the window ends after it are counted up to the one that raises done.
   // Each one is checked against the step that the arbiter's decision calls for.
   logic [4:0] code_before;
-  logic       early_before;
+  logic       early_before, half_before, done_before;
 
   always @(negedge window) begin
     code_before  = code;
+    half_before  = half;
+    done_before  = done;
     early_before = early;
   end
 
@@ -146,13 +148,19 @@ module sar_case import sar_tally::*; #(
     logic [4:0] expected;
     int         bit_index;
     expected = code_before;
-    if (ends == 1) expected = 5'b10000;
-    else if (ends <= 6) begin
-      bit_index = 6 - ends;
+    if (ends == 1) begin
+      check(code === code_before && half === half_before && done === done_before,
+            $sformatf("window end 1, cal's sample: code %b half %b done %b moved from %b %b %b", code, half, done,
+                      code_before, half_before, done_before));
+      return;
+    end
+    if (ends == 2) expected = 5'b10000;
+    else if (ends <= 7) begin
+      bit_index = 7 - ends;
       if (early_before) expected[bit_index] = 1'b0;
       if (bit_index > 0) expected[bit_index-1] = 1'b1;
     end else if (!early_before && code_before != 5'd31) expected = code_before + 5'd1;
-    check(code === expected && half === (ends == 6) && done === (ends == 7),
+    check(code === expected && half === (ends == 7) && done === (ends == 8),
           $sformatf("window end %0d of the search, early %b: code %b half %b done %b, expected code %b", ends,
                     early_before, code, half, done, expected));
   endtask
@@ -164,7 +172,7 @@ module sar_case import sar_tally::*; #(
       #0.001;
       ends = ends + 1;
       if (ends <= SEARCH_ENDS) check_step(ends);
-      if (done === 1'b1) break;
+      if (done === 1'b1 && ends > 1) break;  // a done left from an earlier search holds through cal's sample
     end
   endtask
 

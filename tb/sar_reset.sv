@@ -86,7 +86,8 @@ module reset_case import reset_tally::*; #(
     endcase
 
     // REACH THE STATE
-    // A search starts at code 10000, then early, late, early, late, early and a late rounding trial give 01011.
+    // cal is sampled, a search starts at code 10000, then early, late, early, late, early and a late rounding trial
+    // give 01011.
     if (STATE != POWER_UP) begin
       {clk, cal, early} = 3'b000;
       rst_n = 1'b0;
@@ -95,6 +96,7 @@ module reset_case import reset_tally::*; #(
       #10;
       if (STATE != IDLE) begin
         cal = 1'b1;
+        clock(1'b0);
         clock(1'b0);
         cal = 1'b0;
         clock(1'b1);

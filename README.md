@@ -103,7 +103,7 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 - out may pulse once while the supply ramps below 1.62 V. The benches judge out from the moment the supply reaches
   1.62 V and print the earlier pulses as `ramp_outputs`.
 - The code resets to 10000 while rst_n is low. The benches hold rst_n low until 20 ns after the supply has settled,
-  and every whole-circuit bench prints the code it runs at and cal_done. A search takes six trigger periods after cal
+  and every whole-circuit bench prints the code it runs at and cal_done. A search takes seven trigger periods after cal
   rises and ends with cal_done.
 - The trim search needs the 1.000 ns reference edge on ref. ref may stay low in operation.
 

@@ -213,6 +213,32 @@ The notes below belong to the first-cut sequencer.
 - **The search's openings are 11 to 19 ps later than the code sweep's at the same code at tt and ff.** The cause is
   not found.
 
+## Trim logic and its flow
+
+- **cal went straight into the start condition of six registers.** Found while constraining the OpenROAD run of
+  trim_sar: cal is asynchronous to the window's end, and an edge inside the registers' setup window, or inside the
+  1.7 ns spread of its paths, could load busy without trial or code, which runs only the rounding trial on the old
+  code or searches from the old low bits. cal is now sampled by one register before the search reads it. With a
+  25 ns clock the sample has most of a period to settle. A search now takes seven periods after cal rises, so the
+  transistor search decks run eight triggers and sar_bench counts eight window ends.
+- **sar_bench's package counters failed to compile in Icarus 13.** `sar_tally::failures++` and any assignment to a
+  package variable by its full name are syntax errors there, and packed-array parameters are not supported. The
+  counters are reached through an import, and the case tables are constant functions.
+- **The first sar_reset stopped on its own `$fatal` with a synchronous-reset variant of the logic.** The reset used to
+  reach each state had no clock edge. A clock pulse during that reset lets such a design show as unknown outputs
+  (14) instead of stopping the test.
+- **A 27 or 33 ps step cannot be placed above about code 21 or 17 with a 0.35 ns fixed part.** The model's form then
+  leaves less than one base leg, so sar_bench places those steps at lower codes and counts a short base as a failure.
+  Every placement keeps at least 1.5 ps from a decision point, since the model rounds openings to 1 ps.
+- **The first SDC of sar_flow left cal and rst_n without input delays and one endpoint unchecked.** Each now has an
+  input delay of 0 that starts its 3 ns bound; with a 2 ns bound cal's path to `half` had 0.19 ns of setup slack at
+  the slow corner, and 3 ns, an eighth of the period, gives 0.60 ns.
+- **The stock KLayout DRC deck of the flow runs on four threads.** sar_flow gives the flow a run-time copy of the deck
+  set to one thread. The flow's `check_setup` returned 0 with warnings and 1 without, so sar_flow reads its warning
+  lines instead of its return value.
+- **The kit's fast Liberty is at 1.95 V**, 30 mV under the highest supply; the hold slack of 0.255 ns covers it. The
+  slow Liberty at 1.60 V and 100 C is beyond the circuit's range, on the safe side.
+
 ## Trigger input
 
 - **Trigger to trig_early 180 ps at tt.** The latch drove a two-inverter buffer. The latch's output NAND now drives the
