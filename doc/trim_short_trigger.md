@@ -3,7 +3,7 @@
 
 The trim search of `rtl/trim_sar.sv` was run around the real-number model with 1 ns and with 4 ns trigger pulses at 40 MHz, ref 1.000 ns after each trigger and the logic stepping on the window's fall, as in the circuit. The model was placed so that 1.00 ns lies at a fraction of a step between codes 15 and 16, with local steps of 20, 27 and 33 ps at 1.00 ns, the steps of tt, ss and ff. Code 15 is the nearer one below a fraction of 0.5.
 
-The run was made on commit afc4a4e on 2026-12-20 17:48 UTC by `make trim_short_trigger`.
+The run was made on commit 1f72ef9 on 2026-12-20 18:17 UTC by `make trim_short_trigger`.
 
 | Step at 1.00 ns (ps) | Fraction of the step from code 15 | Code, 1 ns pulses | Code, 4 ns pulses | Same |
 |---|---|---|---|---|
