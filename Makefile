@@ -58,3 +58,12 @@ crossed: build
 
 clean:
 	rm -rf build
+
+# MODEL RECORDS
+# the model's block simulations at each process, supply and temperature corner, 27 runs of about a minute each
+.PHONY: untrimmed_spread
+untrimmed_spread: build
+	signoff sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --at temp=-20,27,85 -j 2 \
+		--out build/untrimmed_spread
+	$(PYTHON) benches/model.py --spread build/untrimmed_spread --runs 27 > build/untrimmed_spread.md
+	mv build/untrimmed_spread.md doc/untrimmed_spread.md

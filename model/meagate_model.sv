@@ -1,12 +1,4 @@
-// Real-number model of meagate: the gate-opening delay of each trim code, the window, the hold-off and the
-// early/late arbiter, for the trim search's own bench and for records too long for the transistors.
-//
-//   delay(code, half) = T_FIXED_NS + Q_STAGE_FC / I_starve
-//   I_starve          = I_UNIT_UA * (N_BASE + code + half / 2)
-//
-// The fixed part is the trigger latch, the delay line's unstarved stages, pd and kick and the anode's fall to 50%.
-// The starved part is the charge that the starving current draws from the starved stage's ramp before its output
-// trips, over that current: the base legs, the binary legs of the code and the half-weight leg. fC over uA is ns.
+// Real-number model of meagate's gate opening, window, hold-off and early/late arbiter.
 `timescale 1ns / 1ps
 
 module meagate_model #(
@@ -30,6 +22,10 @@ module meagate_model #(
     output real        delay_ns  // opening delay of the code and half applied now
 );
 
+  // OPENING DELAY
+  // The fixed part is the trigger latch, the delay line's unstarved part, pd and kick and the anode's fall to 50%.
+  // The starved part is the charge that the starved stage's ramp gives up before its output trips, over the current
+  // of the base units, the code's binary legs and the half-weight leg. fC over uA is ns.
   function automatic real opening_delay(input logic [4:0] c, input logic h);
     return T_FIXED_NS + Q_STAGE_FC / (I_UNIT_UA * (N_BASE + real'(c) + (h ? 0.5 : 0.0)));
   endfunction
@@ -37,7 +33,12 @@ module meagate_model #(
   realtime opened_at;  // when the current period's anode passed 50%, or -1 before it has
   realtime ref_at;     // the last rising edge of ref
   real     d_trig;     // the delay set at the last trigger
-  logic    open_event, close_event, rearm_event, decide_event;  // each toggles when its time comes
+  // Each event toggles when its time comes. They start at 0 in their declarations, because an assignment in the
+  // initial block is itself a change at time 0 and would fire every event block once.
+  logic    open_event = 1'b0;
+  logic    close_event = 1'b0;
+  logic    rearm_event = 1'b0;
+  logic    decide_event = 1'b0;
 
   assign delay_ns = opening_delay(code, half);
 
@@ -48,7 +49,6 @@ module meagate_model #(
     early     = 1'b0;
     opened_at = -1.0;
     ref_at    = 0.0;
-    {open_event, close_event, rearm_event, decide_event} = 4'b0;
   end
 
   // OPENING AND WINDOW

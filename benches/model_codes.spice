@@ -1,0 +1,60 @@
+model code sweep, the 32 codes one trigger each on the whole group
+.include @HEADER@
+.temp 27
+.include @CELLS@
+.include @NETLIST@
+.include @TOP@
+.option method=gear
+.param tfirst=6n period=20n
+
+* FORCED CODE
+* One PWL per code bit, written by benches/model.py. Each code is set 3 ns after the trigger before it, once that
+* opening is over. A code change kicks ibias through the legs' drains, and ibias settles in a few ns: set 5 ns before
+* its trigger, code 0 opened 15 ps early after code 31. The first trigger runs a dummy code that is not measured.
+@FORCED@
+
+* SUPPLY AND BIAS
+Vdd vdd 0 PWL(0 0 1n {vdd})
+Ibias vdd ibias 10u
+Vrst rst_n 0 0
+Vcal cal 0 0
+
+* TRIGGER AND REFERENCE
+Vtrig trig_source 0 PULSE(0 {vdd} {tfirst} 100p 100p 4n {period})
+Rtrig trig_source trig 50
+Vref ref_source 0 PULSE(0 {vdd} {tfirst + 1n} 100p 100p 4n {period})
+Rref ref_source ref 50
+
+* SPAD JUNCTIONS
+* junctions only, as in the trim bench, since the bench SPAD's comparators cut the time step at every anode edge
+Vcathode cathode 0 21.5
+Cspad_a0 anode_a0 cathode 150f
+Cspad_a1 anode_a1 cathode 150f
+Cspad_a2 anode_a2 cathode 150f
+Cspad_a3 anode_a3 cathode 150f
+Cspad_a4 anode_a4 cathode 150f
+Cspad_a5 anode_a5 cathode 150f
+Cspad_a6 anode_a6 cathode 150f
+Cspad_a7 anode_a7 cathode 150f
+Cspad_b0 anode_b0 cathode 150f
+Cspad_b1 anode_b1 cathode 150f
+Cspad_b2 anode_b2 cathode 150f
+Cspad_b3 anode_b3 cathode 150f
+Cspad_b4 anode_b4 cathode 150f
+Cspad_b5 anode_b5 cathode 150f
+Cspad_b6 anode_b6 cathode 150f
+Cspad_b7 anode_b7 cathode 150f
+
+* MACRO
+Xdut trig ref ibias cal rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 out code0 code1 code2 code3 code4 cal_done vdd 0 meagate
+Cout out 0 50f
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(trig) v(anode_a0)
+tran 10p @STOP@ 0 100p
+wrdata @NAME@.txt v(trig) v(anode_a0)
+.endc
+.end
