@@ -60,10 +60,15 @@ clean:
 	rm -rf build
 
 # MODEL RECORDS
-# the model's block simulations at each process, supply and temperature corner, 27 runs of about a minute each
+# the model's block simulations at each process corner, at both supply and temperature ends and at 1.8 V 27 C
+SPREAD_JOBS ?= 2
 .PHONY: untrimmed_spread
 untrimmed_spread: build
-	signoff sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --at vdd=1.62,1.8,1.98 --at temp=-20,27,85 -j 2 \
-		--out build/untrimmed_spread
-	$(PYTHON) benches/model.py --spread build/untrimmed_spread --runs 27 > build/untrimmed_spread.md
+	rm -rf build/untrimmed_spread
+	signoff sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,85 -j $(SPREAD_JOBS) \
+		--out build/untrimmed_spread/ends
+	signoff sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --at vdd=1.8 --at temp=27 -j $(SPREAD_JOBS) \
+		--out build/untrimmed_spread/middle
+	$(PYTHON) benches/model.py --spread build/untrimmed_spread/ends build/untrimmed_spread/middle --runs 15 \
+		> build/untrimmed_spread.md
 	mv build/untrimmed_spread.md doc/untrimmed_spread.md

@@ -169,10 +169,10 @@ def transistor_delays(work, top, vdd, temperature):
 
 
 # UNTRIMMED SPREAD
-def spread_runs(folder):
-    """(process, vdd, temperature, figures) of each model_blocks run under a signoff sim output folder."""
+def spread_runs(folders):
+    """(process, vdd, temperature, figures) of each model_blocks run under signoff sim output folders."""
     runs = []
-    for log in sorted(Path(folder).glob("spec/model_blocks/*/command.log")):
+    for log in sorted(log for folder in folders for log in Path(folder).glob("spec/model_blocks/*/command.log")):
         header = (log.parent / "header.spice").read_text()
         process = re.search(r"/corners/(\w+)\.spice", header)
         temperature = re.search(r"^\.temp (\S+)", header, re.MULTILINE)
@@ -188,10 +188,10 @@ def spread_runs(folder):
     return runs
 
 
-def spread_report(folder, expected):
-    runs = spread_runs(folder)
+def spread_report(folders, expected):
+    runs = spread_runs(folders)
     if len(runs) != expected:
-        raise ModelError(f"{folder}: {len(runs)} block runs, expected {expected}")
+        raise ModelError(f"{len(runs)} block runs, expected {expected}")
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, cwd=ROOT)
     if commit.returncode != 0:
         raise ModelError("git rev-parse failed")
@@ -208,8 +208,9 @@ def spread_report(folder, expected):
         f"This record was made at commit {commit.stdout.strip()} on {date}. Each row is one run of the model's block "
         "simulations (the bench model_blocks, on the schematic), and the delay at the mid code 16 is the model's, from "
         "the fixed part, the starved stage's charge and the unit current fitted in that run. The process corners carry "
-        "their passives' corner (ss with high R and C, ff with low), and every process runs at 1.62, 1.8 and 1.98 V "
-        "and at -20, 27 and 85 C.",
+        "their passives' corner (ss with high R and C, ff with low). Every process runs at the four pairs of the "
+        "supply ends (1.62 and 1.98 V) and the temperature ends (-20 and 85 C), and at 1.8 V 27 C. The other pairs "
+        "that mix a middle value with an end were not run, so a delay that peaked inside the range would be missed.",
         "",
         f"The untrimmed delay spans {min(delays):.0f} to {max(delays):.0f} ps, a spread of {max(delays) - min(delays):.0f} ps. "
         f"It is longest at {slowest[0]} {slowest[1]:g} V {slowest[2]:g} C and shortest at "
@@ -227,8 +228,8 @@ def spread_report(folder, expected):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--blocks", action="store_true", help="the block simulations and the untrimmed delay only")
-    parser.add_argument("--spread", metavar="FOLDER", help="write the untrimmed spread from model_blocks runs")
-    parser.add_argument("--runs", type=int, default=27, help="model_blocks runs that --spread expects")
+    parser.add_argument("--spread", nargs="+", metavar="FOLDER", help="write the untrimmed spread from model_blocks runs")
+    parser.add_argument("--runs", type=int, default=15, help="model_blocks runs that --spread expects")
     arguments = parser.parse_args()
     if arguments.spread:
         spread_report(arguments.spread, arguments.runs)
