@@ -10,7 +10,7 @@ model code sweep, the 32 codes one trigger each on the whole group
 * FORCED CODE
 * One PWL per code bit, written by benches/model.py. Each code is set 3 ns after the trigger before it, once that
 * opening is over. A code change kicks ibias through the legs' drains, and ibias settles in a few ns: set 5 ns before
-* its trigger, code 0 opened 15 ps early after code 31. The first trigger runs a dummy code that is not measured.
+* its trigger, code 0 opened 14 ps early after code 31 at tt. The first trigger runs a dummy code that is not measured.
 @FORCED@
 
 * SUPPLY AND BIAS
