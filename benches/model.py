@@ -23,7 +23,7 @@ UNTRIMMED = 16
 BLOCKS_FIRST = 6e-9
 BLOCKS_PERIOD = 20e-9
 IBIAS_LOW = 10e-6
-IBIAS_HIGH = 38e-6
+IBIAS_HIGH = 38e-6  # base units near code 31's current at 10 uA; a 30 uA step gave 18.3 ps at tt against 15.6
 
 # SWEEP DECK TIMING
 SWEEP_FIRST = 6e-9
