@@ -68,3 +68,17 @@ trim_short_trigger:
 # LOGIC FLOW
 sar_flow:
 	$(PYTHON) flow/sar_flow.py
+
+# MODEL RECORDS
+# the model's block simulations at each process corner, at both supply and temperature ends and at 1.8 V 27 C
+SPREAD_JOBS ?= 2
+.PHONY: untrimmed_spread
+untrimmed_spread: build
+	rm -rf build/untrimmed_spread
+	signoff sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at temp=-20,85 -j $(SPREAD_JOBS) \
+		--out build/untrimmed_spread/ends
+	signoff sim $(CONFIG) model_blocks --corner tt,ss_cold,ff_hot --at vdd=1.8 --at temp=27 -j $(SPREAD_JOBS) \
+		--out build/untrimmed_spread/middle
+	$(PYTHON) benches/model.py --spread build/untrimmed_spread/ends build/untrimmed_spread/middle --runs 15 \
+		> build/untrimmed_spread.md
+	mv build/untrimmed_spread.md doc/untrimmed_spread.md
