@@ -141,7 +141,8 @@ Two commands do all the set-up and work:
 ## Tools
 
 meagate needs `signoff`, the project's sign-off command, with ngspice 45, Icarus Verilog, KLayout's Python module
-(`$PYTHON_EXE`), Magic, Netgen and the SKY130 kit under `$PDK_ROOT`. `signoff run` simulates every bench at the locked corners and mismatch samples and holds each figure to
+(`$PYTHON_EXE`), Magic, Netgen, the SKY130 kit under `$PDK_ROOT`, and OpenROAD-flow-scripts under `$FLOW_HOME` with
+Yosys (read_slang) and OpenROAD for the trim logic's routed block. `signoff run` simulates every bench at the locked corners and mismatch samples and holds each figure to
 the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 miss is listed in `signoff/pending`.
 
@@ -151,12 +152,15 @@ miss is listed in `signoff/pending`.
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and `meagate.spice`, the top |
 | rtl/ | `trim_sar.sv`, the trim search |
+| model/ | `meagate_model.sv`, the real-number model of the opening delay, the timers and the arbiter |
+| tb/ | the trim logic's self-checking bench around the model, its reset test and the short-trigger record |
+| flow/ | the trim logic's configuration and constraints for the stock OpenROAD flow, and the script that runs it |
 | layout/ | `pixel.py`, the KLayout script that draws the pixel |
-| benches/ | ngspice decks, the SPAD bench model and the trim command bench |
+| benches/ | ngspice decks, the SPAD bench model, and the trim, model and logic command benches |
 | measure/ | edge, skew, dead-time, droop and outcome measurements on the decks' waveforms |
 | signoff/ | the configurations of the whole circuit and of the drawn pixel, the locked limits and the pending list |
 | crossed/ | the crossed corners, run outside CI, and the script that writes their record |
-| doc/ | design review, design notes, crossed corners, plots and the scripts that write the README's tables |
+| doc/ | the datasheet, design review, design notes, records of runs outside CI, plots and the scripts that write the tables |
 | tests/ | pytest tests of the measurements and the SPAD model, test inputs and planted faults |
 
 ## References
