@@ -213,6 +213,33 @@ The notes below belong to the first-cut sequencer.
 - **The search's openings are 11 to 19 ps later than the code sweep's at the same code at tt and ff.** The cause is
   not found.
 
+## Model
+
+- **The model's first opening was hidden.** Its event toggles were set in an initial block, and that change at time 0
+  fired every event once, so an opening, a window and a spurious close were scheduled at 0. The toggles now start at
+  0 in their declarations.
+- **The model bench's sweep opened code 0 14 ps early.** Each code was set 5 ns before its trigger, as the trim deck
+  does, and the code change kicks ibias: code 0 after code 31 gave 1322 ps against 1337 ps (tt, 50 ps step). Each code
+  is now set 3 ns after the previous trigger, and code 0 lands within 1.1 ps of the parameter run. The trim bench's
+  code deck still sets its codes 5 ns ahead, so its d0 and d31 can carry up to 14 ps of that error; its chosen code
+  follows a settle period at the same code.
+- **model_error misses 15 ps at every corner, after three recorded attempts.** Each attempt ran
+  `signoff sim signoff/meagate.toml model --corner tt` (and ss_cold, ff_hot). The parameters come from the opening
+  path at code 0 with ibias at 10 uA and at a higher current: the latch, the delay line and the path from open to
+  anode_a0 are timed apart, and the two currents split the line into its unstarved part and the charge over the base
+  units' current. (1) A step to 30 uA gave 18.3 ps at tt. (2) A step to 38 uA gave 15.6 ps at tt, 29.7 at ss_cold
+  and 21.1 at ff_hot. (3) A charge per switched-in unit, from the line alone at code 31, gave 15.6, 35.3 and 27.7 ps:
+  the line at code 31 is faster than the charge at code 0 predicts (279.7 ps at 61.4 uA against 322.0 ps at 57.8 uA
+  at tt), yet the whole path at the high codes is 10 to 15 ps slower than the model. The path from open to the anode
+  grows as the opening shortens, since the precharge interlock is still settling (at ss_cold codes 27 to 31 all open
+  at 920 to 925 ps, where `ready` rises 90 ps after `open`). The model's fixed part is taken at code 0 and does not
+  follow it. Attempt 2 stays in the model, and the row is pending with its figures.
+- **The planted fault that should move model_error cannot be judged yet.** `tests/faults/short_leg.patch` (bit 3 with
+  seven units) moves model_error at tt from 15.6 to 22.7 ps on a patched copy, but while the row misses on the clean
+  design the fault check could not tell the two apart, so it is not entered as a `[[fault]]`.
+- **ff_hot steps are uneven near code 0** (84, 41, 61 and 15 ps for codes 0 to 4); the sweep is monotonic at every
+  corner.
+
 ## Trim logic and its flow
 
 - **cal went straight into the start condition of six registers.** Found while constraining the OpenROAD run of
