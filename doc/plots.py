@@ -1,6 +1,7 @@
 """Draws the datasheet's plots from a signoff run's waveforms and values: python3 doc/plots.py build/signoff/meagate/spec"""
 
 import csv
+import re
 import sys
 from pathlib import Path
 
@@ -91,9 +92,29 @@ def timers(folder):
     figure.savefig(HERE / "timers.png")
 
 
+def delay_code(folder):
+    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=100)
+    for corner, _, colour in CORNERS:
+        found = re.findall(r"^code\s+(\d+): model\s+(\S+) ps, transistors\s+(\S+) ps",
+                           (folder / "model" / corner / "command.log").read_text(), flags=re.M)
+        if len(found) != 32:
+            raise SystemExit(f"the model run at {corner} printed {len(found)} of the 32 codes")
+        codes = [int(code) for code, _, _ in found]
+        axes.plot(codes, [float(value) for _, _, value in found], "o", ms=3, color=colour, label=f"{corner} transistors")
+        axes.plot(codes, [float(value) for _, value, _ in found], "-", color=colour, lw=1, label=f"{corner} model")
+    axes.axhline(1000, color="0.5", ls="--", lw=0.8)
+    axes.set_xlabel("code")
+    axes.set_ylabel("trig to anode_a0 at 50% (ps)")
+    axes.set_title("Gate-opening delay against code")
+    axes.legend(fontsize=7, ncol=3)
+    figure.tight_layout()
+    figure.savefig(HERE / "delay_code.png")
+
+
 if __name__ == "__main__":
     runs = Path(sys.argv[1])
     edge(runs)
     period(runs)
     skew(runs)
     timers(runs)
+    delay_code(runs)

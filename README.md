@@ -122,8 +122,10 @@ and CI prints that list. In short:
   1.00 ns is above 30 ps at ff_hot.
 - With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the
   plan's 50 mV.
-- The real-number model, the trim logic's own bench, reset test and OpenROAD run, and their two planted faults, are
-  not built yet.
+- The real-number model misses its 15 ps against the transistors (15.6 ps at tt, 29.7 at ss_cold, 21.1 at ff_hot,
+  row model_error), because the path from the delay line to the anode lengthens at the short codes while the
+  precharge interlock settles, and the model's fixed part is taken at code 0. The planted delay-line fault for it is
+  written but not entered while the row misses without it.
 
 ## Use
 
@@ -135,8 +137,12 @@ Two commands do all the set-up and work:
 - `make test` runs the measurement tests, then `signoff run` on each configuration in `signoff/`, then prints
   `signoff/pending`. This is what CI runs (`.ci/run`).
 
-`make bench B=edge C=ss_cold` runs one bench at one corner, `make layout` draws `build/layout/pixel.gds`, and
-`make crossed` runs the shortest benches at the crossed corners outside CI and writes `doc/crossed_corners.md`.
+`make bench B=edge C=ss_cold` runs one bench at one corner, and `make layout` draws `build/layout/pixel.gds`. Records
+too long for CI are make targets that write their result into `doc/` with the commit of their run: `make crossed`
+(the shortest benches at the crossed corners), `make untrimmed_spread` (the untrimmed delay over process, supply and
+temperature through the model's block simulations), `make trim_short_trigger` (the search with 1 ns and 4 ns trigger
+pulses through the model and the RTL) and `make sar_flow` (the trim logic through the stock OpenROAD flow, also run in
+CI). The datasheet is `doc/datasheet.md`.
 
 ## Tools
 

@@ -1,0 +1,85 @@
+# meagate datasheet
+
+meagate gates a group of eight two-SPAD pixels on SKY130. Each rising edge on `trig` starts one period. After a
+trimmed 1.00 ns the 16 anodes fall to ground in under 500 ps and the group is armed for a 12 ns window. The first
+detection of the group rises on `out`, for the chip's TDC, and closes the group for an 8 ns hold-off, after which it
+re-arms if the window is still open. A 5-bit code trims the gate-opening delay, and a successive-approximation search
+sets it against a reference edge on `ref`.
+
+The macro holds one trigger latch, a current-starved delay line with 32 codes and a half-weight leg, a window timer
+and a hold-off timer with its pre-arm trip, a sequencer with a replica driver, eight drawn pixels (two gating drivers,
+two skewed-inverter senses and an AOI21 each), a balanced NOR tree, an early/late arbiter and the trim logic in kit
+standard cells.
+
+![Gate opening at tt](edge_tt.png)
+
+## Pins
+
+| Pin | Direction | Level and load |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| trig | input | rising edge is the time reference; at least 0.5 ns wide, any width up to the period; 40 MHz |
+| ref | input | reference edge for trim, 1.000 ns after trig; may stay low in operation |
+| ibias | input | 10 uA into a diode-connected nfet |
+| cal | input | a rising level starts a trim search |
+| rst_n | input | low resets the trim code to 10000; hold low until 20 ns after the supply has settled |
+| anode_a[7:0], anode_b[7:0] | inout | SPAD anodes, 150 fF each; cathodes at V_BD + V_EX off the macro |
+| out | output | rises on the group's first detection; 50 fF |
+| code[4:0], cal_done | output | trim code and end of search, from kit buffers |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Supply | 1.62 to 1.98 V |
+| Temperature | -20 to 85 C |
+| Trigger period | 25 ns (40 MHz) |
+| First trigger after power-up | at least 11 ns after the supply reaches 1.62 V |
+| SPAD excess bias | 1.5 V, any avalanche current from 1 mA peak up |
+
+The trim is done at 27 C. A search takes six trigger periods after cal rises and ends with cal_done. out may pulse
+once while the supply ramps below 1.62 V.
+
+## One period
+
+Idle. The pull-ups hold every anode at vdd, above the excess bias, so the SPADs are below breakdown. rel fell at the
+end of the last close, so the pull-up gates float low.
+
+Opening. The trigger latch drops pre_n at once, so the pull-up gates are precharged to vdd and the pull-ups are off
+before the shortest code fires. The trimmed edge from the delay line raises pd and kick. kick turns on the strong
+pull-down of every driver, and the anodes fall. The replica driver at the far end of the kick line ends kick once its
+anode is within 2% of ground, and releases pre_n and off once its sense has settled. From then on a 0.42/2 keeper on
+pd holds each anode.
+
+Detection. An avalanche lifts its anode toward the excess bias against the keeper's few tens of uA and quenches on
+the SPAD's own capacitance. The sense trips, the NOR tree passes the first edge to out, and the hold-off starts.
+A photon that arrives before off falls is reported when off falls.
+
+Close. At the window's end or on a detection, off rises first, pd and kick fall, and after the dead time rel rises,
+so the pull-up gates are discharged and the anodes rise to vdd. rel falls again once the gates are low.
+
+Pre-arm and re-arm. About 1 ns before the hold-off ends, a second trip on its ramp precharges the pull-up gates again.
+At the hold-off's end only pd and kick rise, and the group is armed again if the window is still open.
+
+![Three periods at tt](top_tt.png)
+
+## Results
+
+<!-- results from signoff -->
+<!-- end of results -->
+
+The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -20 C, high R and C) and ff_hot (fast, 1.98 V, 85 C, low R
+and C). Mismatch rows use the kit's mismatch models with fixed seeds. The crossed corners (process against supply,
+temperature and passives) are recorded outside CI in [crossed_corners.md](crossed_corners.md).
+
+## Curves
+
+![Gate-opening delay against code](delay_code.png)
+
+![Skew per SPAD](skew.png)
+
+![Window and hold-off over the corners](timers.png)
+
+![Pixel layout](pixel_layout.png)
+
+The pixel is 43.1 by 13.5 um, its two drivers and senses mirrored about the AOI21 on its axis.
