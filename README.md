@@ -25,7 +25,7 @@ trig ─► trigger latch ─┬─► delay_line (5-bit trim) ─► open ─�
 ## Results
 
 <!-- results from signoff -->
-From the spec/table.md of the clean-clone CI run of commit ddc97ac on 2026-12-20 (`.ci/run` with an empty HOME, exit 0, 93 tests passed, SIGNOFF OPEN for meagate and SIGNOFF PASS for the drawn pixel). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is 217 ps at worst (ss_cold), extracted, in the same run.
+From the spec/table.md of the clean-clone CI run of commit e8bfa69 on 2026-12-20 (`.ci/run` with an empty HOME, exit 0, 93 tests passed, SIGNOFF OPEN for meagate and SIGNOFF PASS for the drawn pixel). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is 217 ps at worst (ss_cold), extracted, in the same run. The logic rows come from the RTL in Icarus and from the routed trim logic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -39,14 +39,14 @@ From the spec/table.md of the clean-clone CI run of commit ddc97ac on 2026-12-20
 | Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 89.039 | ps | ss_cold temp=-20 | 35.763 | 89.039 | missed on the schematic (stretch) |
 | Gate-opening delay at the mid code before trim, reported for its spread | no limit | 863.19 | ps | tt temp=-20 | 715.64 | 1035.5 | measured on the schematic (stretch) |
 | Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0613 | mW | tt | 1.0613 | 1.0613 | met on the schematic |
-| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 |  | ps |  |  |  | not measured |
+| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 29.658 | ps | ss_cold | 15.639 | 29.658 | missed on the schematic |
 | Whole circuit, long run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit, short run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| Self-checking bench of the trim search around the model: failed checks | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing, DRC and antenna violations of the trim logic's OpenROAD run | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Self-checking bench of the trim search around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Routing, DRC and antenna violations of the trim logic's OpenROAD run | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Worst setup slack at the slow corner, 5% derate | at least 0 | 2.386 | ns | tt | 2.386 | 2.386 | met |
+| Worst hold slack at the fast corner, 5% derate | at least 0 | 0.18 | ns | tt | 0.18 | 0.18 | met |
 | Every window of the short whole-circuit run | at least 11, at most 13 | 12.312 | ns | ff_hot | 11.909 | 12.312 | met on the schematic |
 | Every hold-off of the short whole-circuit run | at least 7.2 | 7.2245 | ns | tt | 7.2245 | 7.5683 | met on the schematic |
 | Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.4071 | ns | ss_cold | 8.4916 | 9.4071 | met on the schematic |
@@ -63,21 +63,25 @@ The two plots are drawn by `doc/plots.py` (it needs matplotlib) from the wavefor
 ## Simulation time
 
 <!-- minutes from signoff -->
-The same CI run took 2149 s of wall time on 8 cores, alone on the machine. A run's minutes are the time from its first file to its last, one ngspice thread a run.
+The same CI run took 2375 s of wall time on 8 cores, alone on the machine. A run's minutes are the time from its first file to its last, one ngspice thread a run; sar_flow, sar_bench and sar_reset run OpenROAD and Icarus instead.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| deadtime | 90 | 67.9 | 1.0 |
+| deadtime | 90 | 83.5 | 1.1 |
 | detect | 3 | 3.5 | 1.2 |
 | droop | 1 | 0.7 | 0.7 |
-| edge | 3 | 1.4 | 0.5 |
-| pixel_mc | 40 | 37.0 | 1.1 |
-| power | 1 | 5.5 | 5.5 |
-| skew | 3 | 35.5 | 12.3 |
-| top | 3 | 8.8 | 3.1 |
-| top_typ | 1 | 11.2 | 11.2 |
-| trim | 9 | 55.6 | 6.5 |
-| all | | 226.9 | |
+| edge | 3 | 1.7 | 0.6 |
+| model | 3 | 25.5 | 8.5 |
+| pixel_mc | 40 | 45.0 | 1.4 |
+| power | 1 | 5.3 | 5.3 |
+| sar_bench | 1 | 0.0 | 0.0 |
+| sar_flow | 1 | 3.2 | 3.2 |
+| sar_reset | 1 | 0.0 | 0.0 |
+| skew | 3 | 37.6 | 12.9 |
+| top | 3 | 8.7 | 3.0 |
+| top_typ | 1 | 9.8 | 9.8 |
+| trim | 9 | 52.9 | 6.4 |
+| all | | 277.4 | |
 <!-- end of minutes -->
 
 ## Ports

@@ -259,7 +259,8 @@ The notes below belong to the first-cut sequencer.
   Every placement keeps at least 1.5 ps from a decision point, since the model rounds openings to 1 ps.
 - **The first SDC of sar_flow left cal and rst_n without input delays and one endpoint unchecked.** Each now has an
   input delay of 0 that starts its 3 ns bound; with a 2 ns bound cal's path to `half` had 0.19 ns of setup slack at
-  the slow corner, and 3 ns, an eighth of the period, gives 0.60 ns.
+  the slow corner, and 3 ns, an eighth of the period, gave 0.60 ns. With cal sampled by one register, the CI run of
+  e8bfa69 gave 2.386 ns of setup slack and 0.18 ns of hold slack.
 - **The stock KLayout DRC deck of the flow runs on four threads.** sar_flow gives the flow a run-time copy of the deck
   set to one thread. The flow's `check_setup` returned 0 with warnings and 1 without, so sar_flow reads its warning
   lines instead of its return value.
