@@ -233,7 +233,10 @@ The notes below belong to the first-cut sequencer.
   at tt), yet the whole path at the high codes is 10 to 15 ps slower than the model. The path from open to the anode
   grows as the opening shortens, since the precharge interlock is still settling (at ss_cold codes 27 to 31 all open
   at 920 to 925 ps, where `ready` rises 90 ps after `open`). The model's fixed part is taken at code 0 and does not
-  follow it. Attempt 2 stays in the model, and the row is pending with its figures.
+  follow it. Attempt 2 stays in the model, and the row is pending with its figures. In the CI run of e8bfa69 the
+  model is 10 to 15 ps slow from code 10 up at tt, 20 to 30 ps slow at mid codes at ss_cold, and at ff_hot the
+  difference swings from +17 ps (code 1) to -16 ps (code 4) and -21 ps (code 7), since the transistors' steps there
+  are uneven; the low-code legs, not the model's form, would have to change for 15 ps at ff_hot.
 - **The planted fault that should move model_error cannot be judged yet.** `tests/faults/short_leg.patch` (bit 3 with
   seven units) moves model_error at tt from 15.6 to 22.7 ps on a patched copy, but while the row misses on the clean
   design the fault check could not tell the two apart, so it is not entered as a `[[fault]]`.
