@@ -157,7 +157,6 @@ def transistor_delays(work, top, vdd, temperature):
     stop = SWEEP_FIRST + len(codes) * SWEEP_PERIOD
     deck = trim.fill("model_codes.spice", top, temperature)
     deck = deck.replace("@FORCED@", forced_sources(codes, vdd)).replace("@STOP@", f"{stop * 1e9:.0f}n")
-    deck = deck.replace("@NAME@", "codes")
     if "@" in deck.replace("@m.", ""):
         raise ModelError("model_codes.spice has a placeholder left")
     trim.simulate(work, "codes", deck)

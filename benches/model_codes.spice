@@ -55,6 +55,6 @@ set wr_singlescale
 set wr_vecnames
 save v(trig) v(anode_a0)
 tran 10p @STOP@ 0 100p
-wrdata @NAME@.txt v(trig) v(anode_a0)
+wrdata codes.txt v(trig) v(anode_a0)
 .endc
 .end
