@@ -22,13 +22,14 @@ UNTRIMMED = 16
 # BLOCK DECK TIMING
 BLOCKS_FIRST = 6e-9
 BLOCKS_PERIOD = 20e-9
-IBIAS_LOW = 10e-6
-IBIAS_HIGH = 38e-6  # base units near code 31's current at 10 uA; a 30 uA step gave 18.3 ps at tt against 15.6
+BLOCKS_CODES = [31, 0, 15, 16, 0]  # code 0 and code 16 timed, then code 0 at IBIAS_FLOOR
+BLOCKS_TIMED = (1, 3)  # the base legs alone, and with the MSB leg; no code that the interlock holds at ss_cold
+IBIAS_FLOOR = 80e-6
 
 # SWEEP DECK TIMING
 SWEEP_FIRST = 6e-9
 SWEEP_PERIOD = 20e-9
-SWEEP_DUMMY = 31
+SWEEP_PARTS = 2  # transients run side by side, each after one unmeasured period, to halve the bench's wall time
 CODE_CHANGE = 3e-9  # after the trigger before, once its opening is over, so ibias settles for 17 ns
 CODE_EDGE = 50e-12
 
@@ -53,14 +54,14 @@ def forced_top(work):
     return forced
 
 
-def forced_sources(codes, vdd):
+def forced_sources(codes, vdd, first=SWEEP_FIRST, period=SWEEP_PERIOD):
     """One PWL per code bit: codes[0] for the first trigger, then each code from 3 ns after the trigger before."""
     lines = []
     for bit in range(5):
         level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
         points = [(0.0, level(codes[0]))]
         for n, code in enumerate(codes[1:], start=1):
-            change = SWEEP_FIRST + (n - 1) * SWEEP_PERIOD + CODE_CHANGE
+            change = first + (n - 1) * period + CODE_CHANGE
             points += [(change, level(codes[n - 1])), (change + CODE_EDGE, level(code))]
         pairs = "\n+ ".join(f"{t:.4e} {v:.4f}" for t, v in points)
         lines.append(f"Vforced{bit} forced{bit} 0 PWL(\n+ {pairs})")
@@ -68,9 +69,8 @@ def forced_sources(codes, vdd):
 
 
 # BLOCK SIMULATIONS
-def segment(time, waves, start, vdd):
-    """Times of one opening at code 0: trig to trig_early, trig_early to open, open to anode_a0, all at 50%, and the
-    mean current of one base unit while the stage is starved."""
+def opening(time, waves, start, vdd):
+    """trig to anode_a0 at 50% of one opening, and the mean current of one base unit while the stage is starved."""
     trig = waveform.first_crossing(time, waveform.signal(waves, "trig"), vdd / 2, "rise", start - 1e-9, "trig")
     early = waveform.first_crossing(time, waveform.signal(waves, "xdut.trig_early"), vdd / 2, "rise", trig,
                                     "trig_early")
@@ -79,45 +79,46 @@ def segment(time, waves, start, vdd):
     if anode > trig + 5e-9:
         raise ModelError(f"anode_a0 did not open after the trigger at {start * 1e9:.1f} ns")
     current = np.abs(waveform.signal(waves, UNIT_CURRENT))
-    inside = (time >= early) & (time <= opened)
-    if inside.sum() < 3:
+    if ((time >= early) & (time <= opened)).sum() < 3:
         raise ModelError("too few samples of the unit current while the stage is starved")
-    grid = np.linspace(early, opened, 200)
-    unit = float(np.mean(np.interp(grid, time, current)))
-    if not 0.1e-6 < unit < 20e-6:
+    unit = float(np.mean(np.interp(np.linspace(early, opened, 200), time, current)))
+    if not 0.1e-6 < unit < 100e-6:
         raise ModelError(f"unit current {unit * 1e6:.3f} uA is not that of a starving leg")
-    return {"latch": early - trig, "line": opened - early, "row": anode - opened, "unit": unit}
+    return anode - trig, unit
 
 
-def block_parameters(work, top, vdd, temperature):
-    """T_FIXED_NS, Q_STAGE_FC and I_UNIT_UA from the opening path at code 0 at two starving currents.
+def block_deck(top, vdd, temperature):
+    deck = trim.fill("model_blocks.spice", top, temperature, {"ibias_floor": f"{IBIAS_FLOOR:g}"})
+    return deck.replace("@FORCED@", forced_sources(BLOCKS_CODES, vdd, BLOCKS_FIRST, BLOCKS_PERIOD))
 
-    The starved part of the line goes as the charge over the current of the base units, so the two currents give
-    the charge and the line's unstarved part. No binary leg is on, so a wrong-weight leg stays out of the model.
+
+def block_parameters(work, vdd):
+    """T_FIXED_NS, Q_STAGE_FC, I_UNIT_UA and T_FLOOR_NS from the opening path at code 0, at code 16, and held by
+    the precharge interlock.
+
+    The starved part of the opening goes as a charge over the current of the legs switched in. A switched-in leg
+    adds its drain to the starve node, which shares the ramp's charge, so the charge is taken with legs switched,
+    not with a bias step. The last opening, at eight times the bias, waits for the row's precharge.
     """
-    params = {"ibias_low": f"{IBIAS_LOW:g}", "ibias_high": f"{IBIAS_HIGH:g}"}
-    trim.simulate(work, "blocks", trim.fill("model_blocks.spice", top, temperature, params))
     waves = waveform.read(work / "blocks.txt")
     time = waves["time"]
-    low = segment(time, waves, BLOCKS_FIRST + BLOCKS_PERIOD, vdd)
-    high = segment(time, waves, BLOCKS_FIRST + 2 * BLOCKS_PERIOD, vdd)
-    if not high["unit"] > 1.5 * low["unit"]:
-        raise ModelError("the unit current did not follow the bias step")
+    low, unit = opening(time, waves, BLOCKS_FIRST + BLOCKS_TIMED[0] * BLOCKS_PERIOD, vdd)
+    high, high_unit = opening(time, waves, BLOCKS_FIRST + BLOCKS_TIMED[1] * BLOCKS_PERIOD, vdd)
+    floor, floor_unit = opening(time, waves, BLOCKS_FIRST + (len(BLOCKS_CODES) - 1) * BLOCKS_PERIOD, vdd)
+    if abs(high_unit / unit - 1) > 0.05 or floor_unit < 4 * unit:
+        raise ModelError("the unit current did not hold at code 16 or follow the bias step")
 
-    inverse = 1 / (N_BASE * low["unit"]) - 1 / (N_BASE * high["unit"])
-    charge = (low["line"] - high["line"]) / inverse
-    unstarved = low["line"] - charge / (N_BASE * low["unit"])
+    units = [N_BASE + BLOCKS_CODES[index] for index in BLOCKS_TIMED]
+    inverse = 1 / (units[0] * unit) - 1 / (units[1] * unit)
+    charge = (low - high) / inverse
     if charge <= 0:
         raise ModelError(f"the starved stage's charge came out at {charge * 1e15:.2f} fC")
     return {
-        "t_fixed_ns": (low["latch"] + unstarved + low["row"]) * 1e9,
+        "t_fixed_ns": (low - charge / (units[0] * unit)) * 1e9,
         "q_stage_fc": charge * 1e15,
-        "i_unit_ua": low["unit"] * 1e6,
-        "t_latch_ps": low["latch"] * 1e12,
-        "t_unstarved_ps": unstarved * 1e12,
-        "t_row_ps": low["row"] * 1e12,
-        "t_row_high_ps": high["row"] * 1e12,
-        "i_unit_high_ua": high["unit"] * 1e6,
+        "i_unit_ua": unit * 1e6,
+        "t_floor_ns": floor * 1e9,
+        "i_unit_floor_ua": floor_unit * 1e6,
     }
 
 
@@ -126,7 +127,7 @@ def model_delays(work, parameters):
     """The model's opening delay of each code, timed in Icarus from trig to open."""
     binary = work / "model_driver.vvp"
     overrides = {"T_FIXED_NS": parameters["t_fixed_ns"], "Q_STAGE_FC": parameters["q_stage_fc"],
-                 "I_UNIT_UA": parameters["i_unit_ua"], "N_BASE": float(N_BASE)}
+                 "I_UNIT_UA": parameters["i_unit_ua"], "N_BASE": float(N_BASE), "T_FLOOR_NS": parameters["t_floor_ns"]}
     command = ["iverilog", "-g2012", "-o", str(binary)]
     command += [f"-Pmodel_driver.{name}={value:.9g}" for name, value in overrides.items()]
     command += [str(ROOT / "benches/model_driver.sv"), str(ROOT / "model/meagate_model.sv")]
@@ -152,19 +153,33 @@ def model_delays(work, parameters):
 
 
 # TRANSISTORS
-def transistor_delays(work, top, vdd, temperature):
-    codes = [SWEEP_DUMMY] + list(range(CODES))
+def sweep_parts():
+    """The 32 codes in SWEEP_PARTS transients, each led by an unmeasured period at the code before its first."""
+    size = -(-CODES // SWEEP_PARTS)
+    return [[(first - 1) % CODES] + list(range(first, min(first + size, CODES))) for first in range(0, CODES, size)]
+
+
+def sweep_deck(top, vdd, temperature, codes, name):
     stop = SWEEP_FIRST + len(codes) * SWEEP_PERIOD
     deck = trim.fill("model_codes.spice", top, temperature)
     deck = deck.replace("@FORCED@", forced_sources(codes, vdd)).replace("@STOP@", f"{stop * 1e9:.0f}n")
+    deck = deck.replace("@WAVES@", f"{name}.txt")
     if "@" in deck.replace("@m.", ""):
         raise ModelError("model_codes.spice has a placeholder left")
-    trim.simulate(work, "codes", deck)
-    waves = waveform.read(work / "codes.txt")
-    starts = [SWEEP_FIRST + n * SWEEP_PERIOD for n in range(len(codes))]
-    delays = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"), waveform.signal(waves, "anode_a0"),
-                                 vdd, starts)
-    return dict(zip(codes[1:], delays[1:]))
+    return deck
+
+
+def transistor_delays(work, vdd):
+    delays = {}
+    for number, codes in enumerate(sweep_parts()):
+        waves = waveform.read(work / f"codes{number}.txt")
+        starts = [SWEEP_FIRST + n * SWEEP_PERIOD for n in range(len(codes))]
+        measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"),
+                                       waveform.signal(waves, "anode_a0"), vdd, starts)
+        delays.update(zip(codes[1:], measured[1:]))
+    if sorted(delays) != list(range(CODES)):
+        raise ModelError(f"the sweep measured {len(delays)} of the {CODES} codes")
+    return delays
 
 
 # UNTRIMMED SPREAD
@@ -241,7 +256,13 @@ def main():
     temperature = trim.environment("SIGNOFF_TEMP")
     top = forced_top(work)
 
-    parameters = block_parameters(work, top, vdd, temperature)
+    decks = {"blocks": block_deck(top, vdd, temperature)}
+    if not blocks_only:
+        for number, codes in enumerate(sweep_parts()):
+            decks[f"codes{number}"] = sweep_deck(top, vdd, temperature, codes, f"codes{number}")
+    trim.simulate_together(work, decks)
+
+    parameters = block_parameters(work, vdd)
     for name, value in parameters.items():
         waveform.report(name, value)
     model = model_delays(work, parameters)
@@ -249,7 +270,7 @@ def main():
     if blocks_only:
         return
 
-    measured = transistor_delays(work, top, vdd, temperature)
+    measured = transistor_delays(work, vdd)
     worst = max(range(CODES), key=lambda code: abs(model[code] - measured[code]))
     for code in range(CODES):
         print(f"code {code:2d}: model {model[code] * 1e12:7.1f} ps, transistors {measured[code] * 1e12:7.1f} ps, "

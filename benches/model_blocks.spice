@@ -1,4 +1,4 @@
-model parameters, the opening path's segments at code 0 and two starving currents
+model parameters, the opening path with the base legs alone, with the MSB leg, and held by the precharge interlock
 .include @HEADER@
 .temp 27
 .include @CELLS@
@@ -6,27 +6,29 @@ model parameters, the opening path's segments at code 0 and two starving current
 .include @TOP@
 .option method=gear
 .param tfirst=6n period=20n
-.param ibias_low=10u ibias_high=38u
+.param ibias=10u ibias_floor=80u
 
 * CODE
-* Code 0 starves the stage with the base units alone, so no binary leg enters the parameters. The bias steps up
-* 6 ns before the third trigger, after the second window has closed, and the first trigger is not measured.
-Vforced0 forced0 0 0
-Vforced1 forced1 0 0
-Vforced2 forced2 0 0
-Vforced3 forced3 0 0
-Vforced4 forced4 0 0
+* One PWL per code bit, written by benches/model.py: code 0 and code 16 are timed, each after the code that comes
+* before it in the sweep, since at ss_cold the anode is still recovering from the close before (1.54 to 1.58 V at
+* the next trigger), and code 16 after code 0 opened 6.6 ps earlier than after code 15. Code 16 switches in the MSB
+* leg alone, so a wrong-weight leg among bits 0 to 3 stays out of the parameters.
+@FORCED@
 
 * SUPPLY AND BIAS
 Vdd vdd 0 PWL(0 0 1n {vdd})
-Ibias vdd ibias PWL(0 {ibias_low} {tfirst + 2*period - 6n} {ibias_low} {tfirst + 2*period - 5.9n} {ibias_high})
+* The bias steps up 6 ns before the fifth trigger, after the fourth window has closed. The line then opens well
+* ahead of the row's precharge at every corner, so the interlock sets that opening.
+Ibias vdd ibias PWL(0 {ibias} {tfirst + 4*period - 6n} {ibias} {tfirst + 4*period - 5.9n} {ibias_floor})
 Vrst rst_n 0 0
 Vcal cal 0 0
 
 * TRIGGER AND REFERENCE
 Vtrig trig_source 0 PULSE(0 {vdd} {tfirst} 100p 100p 4n {period})
 Rtrig trig_source trig 50
-Vref ref_source 0 PULSE(0 {vdd} {tfirst + 1n} 100p 100p 4n {period})
+* ref idles low, as outside calibration. Rising at 1.0 ns, it moved anode_a0's fall by 12 ps at ff_hot between an
+* opening before its edge and one after, through the arbiter's input devices.
+Vref ref_source 0 0
 Rref ref_source ref 50
 
 * SPAD JUNCTIONS
@@ -57,7 +59,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(trig) v(xdut.trig_early) v(xdut.open) v(anode_a0) @m.xdut.xdelay.xmbase0.msky130_fd_pr__nfet_01v8[id]
-tran 10p 64n 0 100p
+* The starved ramp needs 20 ps steps. At 100 ps, the opening at ff_hot came out up to 25 ps early,
+* unevenly from code to code.
+tran 10p 104n 0 20p
 wrdata blocks.txt v(trig) v(xdut.trig_early) v(xdut.open) v(anode_a0) @m.xdut.xdelay.xmbase0.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

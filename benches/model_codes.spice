@@ -10,7 +10,8 @@ model code sweep, the 32 codes one trigger each on the whole group
 * FORCED CODE
 * One PWL per code bit, written by benches/model.py. Each code is set 3 ns after the trigger before it, once that
 * opening is over. A code change kicks ibias through the legs' drains, and ibias settles in a few ns: set 5 ns before
-* its trigger, code 0 opened 14 ps early after code 31 at tt. The first trigger runs a dummy code that is not measured.
+* its trigger, code 0 opened 14 ps early after code 31 at tt. Each transient starts with an unmeasured period at the
+* code before its first, so every code follows the one before it, code 0 after code 31.
 @FORCED@
 
 * SUPPLY AND BIAS
@@ -22,7 +23,8 @@ Vcal cal 0 0
 * TRIGGER AND REFERENCE
 Vtrig trig_source 0 PULSE(0 {vdd} {tfirst} 100p 100p 4n {period})
 Rtrig trig_source trig 50
-Vref ref_source 0 PULSE(0 {vdd} {tfirst + 1n} 100p 100p 4n {period})
+* ref idles low, as in the block simulations
+Vref ref_source 0 0
 Rref ref_source ref 50
 
 * SPAD JUNCTIONS
@@ -54,7 +56,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(trig) v(anode_a0)
-tran 10p @STOP@ 0 100p
-wrdata codes.txt v(trig) v(anode_a0)
+* The starved ramp needs 20 ps steps. At 100 ps, the opening at ff_hot came out up to 25 ps early,
+* unevenly from code to code.
+tran 10p @STOP@ 0 20p
+wrdata @WAVES@ v(trig) v(anode_a0)
 .endc
 .end

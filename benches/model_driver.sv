@@ -5,7 +5,8 @@ module model_driver #(
     parameter real T_FIXED_NS = 0.49,
     parameter real Q_STAGE_FC = 15.2,
     parameter real I_UNIT_UA  = 1.7,
-    parameter real N_BASE     = 11.0
+    parameter real N_BASE     = 11.0,
+    parameter real T_FLOOR_NS = 0.0
 );
 
   localparam real PERIOD_NS = 20.0;
@@ -24,7 +25,8 @@ module model_driver #(
       .T_FIXED_NS(T_FIXED_NS),
       .Q_STAGE_FC(Q_STAGE_FC),
       .I_UNIT_UA (I_UNIT_UA),
-      .N_BASE    (N_BASE)
+      .N_BASE    (N_BASE),
+      .T_FLOOR_NS(T_FLOOR_NS)
   ) model (
       .trig(trig), .ref_in(ref_in), .code(code), .half(half), .hit(hit),
       .open(open), .window(window), .holdoff(holdoff), .early(early), .delay_ns(delay_ns)

@@ -87,16 +87,26 @@ def fill(deck, top, temperature, params=None):
 
 
 def simulate(work, name, deck):
-    path = work / f"{name}.spice"
-    path.write_text(deck)
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=work, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (work / f"{name}.log").write_text(output)
-    errors = [line for line in output.splitlines()
-              if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line]
-    if result.returncode != 0 or errors:
-        raise TrimError(f"{name}: ngspice failed: {(errors or ['exit ' + str(result.returncode)])[0]}")
-    return output
+    return simulate_together(work, {name: deck})[name]
+
+
+def simulate_together(work, decks):
+    """Decks that do not depend on each other, one ngspice process each, all at once."""
+    runs = {}
+    for name, deck in decks.items():
+        (work / f"{name}.spice").write_text(deck)
+        with open(work / f"{name}.log", "w") as log:
+            runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=work, stdout=log,
+                                          stderr=subprocess.STDOUT)
+    outputs = {}
+    for name, run in runs.items():
+        run.wait()
+        outputs[name] = (work / f"{name}.log").read_text()
+        errors = [line for line in outputs[name].splitlines()
+                  if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line]
+        if run.returncode != 0 or errors:
+            raise TrimError(f"{name}: ngspice failed: {(errors or ['exit ' + str(run.returncode)])[0]}")
+    return outputs
 
 
 # MEASUREMENTS

@@ -6,6 +6,7 @@ module meagate_model #(
     parameter real Q_STAGE_FC   = 15.2,  // charge of the starved stage's ramp to its trip
     parameter real I_UNIT_UA    = 1.7,   // current of one leg unit
     parameter real N_BASE       = 11.0,  // leg units that are always on
+    parameter real T_FLOOR_NS   = 0.0,   // earliest opening that the precharge interlock allows
     parameter real T_WINDOW_NS  = 12.0,  // opening to close
     parameter real T_HOLDOFF_NS = 7.3,   // hit to the end of the hold-off
     parameter real T_FLIP_NS    = 0.0    // the arbiter says early while anode_a0 passes 50% before ref + T_FLIP_NS
@@ -25,9 +26,12 @@ module meagate_model #(
   // OPENING DELAY
   // The fixed part is the trigger latch, the delay line's unstarved part, pd and kick and the anode's fall to 50%.
   // The starved part is the charge that the starved stage's ramp gives up before its output trips, over the current
-  // of the base units, the code's binary legs and the half-weight leg. fC over uA is ns.
+  // of the base units, the code's binary legs and the half-weight leg. fC over uA is ns. The pull-down waits for the
+  // row's pull-up gates to be precharged, so no code opens before T_FLOOR_NS.
   function automatic real opening_delay(input logic [4:0] c, input logic h);
-    return T_FIXED_NS + Q_STAGE_FC / (I_UNIT_UA * (N_BASE + real'(c) + (h ? 0.5 : 0.0)));
+    real ramped;
+    ramped = T_FIXED_NS + Q_STAGE_FC / (I_UNIT_UA * (N_BASE + real'(c) + (h ? 0.5 : 0.0)));
+    return ramped > T_FLOOR_NS ? ramped : T_FLOOR_NS;
   endfunction
 
   realtime opened_at;  // when the current period's anode passed 50%, or -1 before it has

@@ -126,11 +126,6 @@ and CI prints that list. In short:
   1.00 ns is above 30 ps at ff_hot.
 - With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the
   plan's 50 mV.
-- The real-number model misses its 15 ps against the transistors (15.6 ps at tt, 29.7 at ss_cold, 21.1 at ff_hot,
-  row model_error), because the path from the delay line to the anode lengthens at the short codes while the
-  precharge interlock settles, and the model's fixed part is taken at code 0. The planted delay-line fault for it is
-  written but not entered while the row misses without it.
-
 ## Use
 
 Two commands do all the set-up and work:

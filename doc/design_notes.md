@@ -223,25 +223,47 @@ The notes below belong to the first-cut sequencer.
   is now set 3 ns after the previous trigger, and code 0 lands within 1.1 ps of the parameter run. The trim bench's
   code deck still sets its codes 5 ns ahead, so its d0 and d31 can carry up to 14 ps of that error; its chosen code
   follows a settle period at the same code.
-- **model_error misses 15 ps at every corner, after three recorded attempts.** Each attempt ran
-  `signoff sim signoff/meagate.toml model --corner tt` (and ss_cold, ff_hot). The parameters come from the opening
-  path at code 0 with ibias at 10 uA and at a higher current: the latch, the delay line and the path from open to
-  anode_a0 are timed apart, and the two currents split the line into its unstarved part and the charge over the base
-  units' current. (1) A step to 30 uA gave 18.3 ps at tt. (2) A step to 38 uA gave 15.6 ps at tt, 29.7 at ss_cold
-  and 21.1 at ff_hot. (3) A charge per switched-in unit, from the line alone at code 31, gave 15.6, 35.3 and 27.7 ps:
-  the line at code 31 is faster than the charge at code 0 predicts (279.7 ps at 61.4 uA against 322.0 ps at 57.8 uA
-  at tt), yet the whole path at the high codes is 10 to 15 ps slower than the model. The path from open to the anode
-  grows as the opening shortens, since the precharge interlock is still settling (at ss_cold codes 27 to 31 all open
-  at 920 to 925 ps, where `ready` rises 90 ps after `open`). The model's fixed part is taken at code 0 and does not
-  follow it. Attempt 2 stays in the model, and the row is pending with its figures. In the CI run of e8bfa69 the
-  model is 10 to 15 ps slow from code 10 up at tt, 20 to 30 ps slow at mid codes at ss_cold, and at ff_hot the
-  difference swings from +17 ps (code 1) to -16 ps (code 4) and -21 ps (code 7), since the transistors' steps there
-  are uneven; the low-code legs, not the model's form, would have to change for 15 ps at ff_hot.
-- **The planted fault that should move model_error cannot be judged yet.** `tests/faults/short_leg.patch` (bit 3 with
-  seven units) moves model_error at tt from 15.6 to 22.7 ps on a patched copy, but while the row misses on the clean
-  design the fault check could not tell the two apart, so it is not entered as a `[[fault]]`.
-- **ff_hot steps are uneven near code 0** (84, 41, 61 and 15 ps for codes 0 to 4); the sweep is monotonic at every
-  corner.
+- **model_error missed 15 ps at every corner after three recorded attempts** (`signoff sim signoff/meagate.toml model
+  --corner tt`, and ss_cold, ff_hot). The parameters came from the opening path at code 0 with ibias at 10 uA and at
+  a higher current. (1) A step to 30 uA gave 18.3 ps at tt. (2) A step to 38 uA gave 15.6 ps at tt, 29.7 at ss_cold
+  and 21.1 at ff_hot (the CI run of e8bfa69). (3) A charge per switched-in unit from the line alone at code 31 gave
+  15.6, 35.3 and 27.7 ps. At ff_hot the transistors' steps near code 0 came out uneven (84, 41, 61 and 15 ps for
+  codes 0 to 4).
+- **The transistor side was simulated up to 25 ps wrong.** The uneven steps were the simulator's, not the legs'. A
+  deck of the delay line alone at ff_hot, run with TMAX 100 ps and reltol 1e-3, gave steps of 59, 53, 52, 36 and 52 ps
+  for codes 0 to 5 and 7 ps from code 6 to 7, and the same deck at TMAX 5 ps with reltol 1e-5 gave smooth steps of
+  66, 57, 50, 43, 39 and 34 ps, with delays up to 44 ps longer. The starved ramp is a slow node of about 15 fF, and
+  ngspice's charge tolerance (chgtol, 1e-14 C) leaves its truncation error almost unchecked at large steps. On the
+  whole macro TMAX 20 ps lands within 1 ps of the converged run from code to code (7 ps early throughout) at 1.7 times
+  the CPU time, against 2.3 times for chgtol 1e-16 with trtol 3. Both model decks now step at 20 ps.
+- **ref moved anode_a0's fall by 12 ps.** With ref rising 1.0 ns after each trigger, the arbiter's input devices
+  loaded anode_a0 differently before and after its edge, so the row from open to the anode grew by 12 ps at ff_hot
+  where the opening passed 1.0 ns (codes 4 and 5). ref now idles low in both model decks, as outside calibration.
+- **A bias step does not stand in for switched legs.** With the accurate steps, the fit from ibias at 10 and 25 uA
+  left the model 21.8 ps slow at tt's high codes. A switched-in leg adds its drain to the starve node, which shares
+  the ramp's charge when go turns on, so the stage gives up less charge per leg than a stronger base unit does; the
+  ramp's final slope, which sets how fast open rises and pd follows, changes the same way. The charge is now taken
+  from the opening path at code 0 and at code 16, where only the MSB leg is added, so a wrong-weight leg among bits
+  0 to 3 stays out of the parameters.
+- **The precharge interlock holds the shortest codes at ss_cold.** Codes 27 to 31 open at 926 to 920 ps, where
+  `ready` rises up to 91 ps after `open` and pd_n waits for it. The model's opening now has a floor, T_FLOOR_NS, the
+  opening at code 0 with eight times the bias, where the line is well ahead of the interlock at every corner (923 ps
+  at ss_cold, 670 ps at tt, 547 ps at ff_hot; only ss_cold reaches it).
+- **At a 20 ns period the anode is still recovering at ss_cold.** anode_a0 stood at 1.54 to 1.58 V at each trigger
+  of the sweep, so an opening depends on when the window before closed: code 16 after code 0 opened 6.6 ps earlier
+  than after code 15. The block deck runs each timed code after the code that precedes it in the sweep, and the sweep
+  runs in two transients side by side, each led by an unmeasured period at the code before its first.
+- With these, `signoff sim signoff/meagate.toml model` gave model_error 9.46 ps at tt, 9.72 ps at ss_cold and
+  8.49 ps at ff_hot (the fourth attempt, on the working tree after commit 6620c02). The model is up to 9.5 ps fast
+  near code 4 and up to 5.7 ps slow from code 20 up, and 0 to 3 ps off at the block deck's codes 0 and 16.
+- **The planted fault that moves model_error is entered.** `tests/faults/short_leg.patch` (bit 3 drawn with seven
+  units) gave model_error 34.6 ps at tt on a patched copy (`signoff sim signoff/meagate.toml model --corner tt`, worst
+  code 8), against 9.46 ps without it, and is now a `[[fault]]` that fails spec:model_error.
+- **The trim bench's decks stepped at 50 ps**, where the line alone at ff_hot came out up to 18 ps early, unevenly
+  from code to code. `signoff sim signoff/meagate.toml trim --corner ss_cold` on a copy of the working tree with
+  trim_search.spice and trim_codes.spice at 20 ps chose the same code 13 at every temperature, with trim_error
+  19.74 ps at 27 C (18.48 ps at 50 ps in the CI run of e8bfa69), 95.31 ps at -20 C (89.04) and 33.92 ps at 85 C
+  (35.76), in 6.7 minutes a run against 5.8. Both decks now step at 20 ps.
 
 ## Trim logic and its flow
 
