@@ -220,8 +220,9 @@ def spread_report(folders, expected):
         "# Untrimmed gate-opening delay",
         "",
         f"This record was made at commit {commit.stdout.strip()} on {date}. Each row is one run of the model's block "
-        "simulations (the bench model_blocks, on the schematic), and the delay at the mid code 16 is the model's, from "
-        "the fixed part, the starved stage's charge and the unit current fitted in that run. The process corners carry "
+        "simulations (the bench model_blocks, on the schematic), and the delay at the mid code 16 is the model's with "
+        "the parameters fitted in that run. Since the block deck times code 16 itself (after code 15, with ref idle "
+        "and 20 ps steps), that figure is the opening the deck measured there. The process corners carry "
         "their passives' corner (ss with high R and C, ff with low). Every process runs at the four pairs of the "
         "supply ends (1.62 and 1.98 V) and the temperature ends (-20 and 85 C), and at 1.8 V 27 C. The other pairs "
         "that mix a middle value with an end were not run, so a delay that peaked inside the range would be missed.",
