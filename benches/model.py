@@ -30,8 +30,6 @@ IBIAS_FLOOR = 80e-6
 SWEEP_FIRST = 6e-9
 SWEEP_PERIOD = 20e-9
 SWEEP_PARTS = 2  # transients run side by side, each after one unmeasured period, to halve the bench's wall time
-CODE_CHANGE = 3e-9  # after the trigger before, once its opening is over, so ibias settles for 17 ns
-CODE_EDGE = 50e-12
 
 MODEL_RESOLUTION = 1.5e-3  # ns, the driver's timed delay against the model's own figure at a 1 ps precision
 
@@ -52,20 +50,6 @@ def forced_top(work):
     if forced.read_text() == top.read_text():
         raise ModelError("the forced trim logic did not replace the search logic")
     return forced
-
-
-def forced_sources(codes, vdd, first=SWEEP_FIRST, period=SWEEP_PERIOD):
-    """One PWL per code bit: codes[0] for the first trigger, then each code from 3 ns after the trigger before."""
-    lines = []
-    for bit in range(5):
-        level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
-        points = [(0.0, level(codes[0]))]
-        for n, code in enumerate(codes[1:], start=1):
-            change = first + (n - 1) * period + CODE_CHANGE
-            points += [(change, level(codes[n - 1])), (change + CODE_EDGE, level(code))]
-        pairs = "\n+ ".join(f"{t:.4e} {v:.4f}" for t, v in points)
-        lines.append(f"Vforced{bit} forced{bit} 0 PWL(\n+ {pairs})")
-    return "\n".join(lines)
 
 
 # BLOCK SIMULATIONS
@@ -89,7 +73,7 @@ def opening(time, waves, start, vdd):
 
 def block_deck(top, vdd, temperature):
     deck = trim.fill("model_blocks.spice", top, temperature, {"ibias_floor": f"{IBIAS_FLOOR:g}"})
-    return deck.replace("@FORCED@", forced_sources(BLOCKS_CODES, vdd, BLOCKS_FIRST, BLOCKS_PERIOD))
+    return deck.replace("@FORCED@", trim.forced_sources(BLOCKS_CODES, vdd, BLOCKS_FIRST, BLOCKS_PERIOD))
 
 
 def block_parameters(work, vdd):
@@ -162,7 +146,7 @@ def sweep_parts():
 def sweep_deck(top, vdd, temperature, codes, name):
     stop = SWEEP_FIRST + len(codes) * SWEEP_PERIOD
     deck = trim.fill("model_codes.spice", top, temperature)
-    deck = deck.replace("@FORCED@", forced_sources(codes, vdd)).replace("@STOP@", f"{stop * 1e9:.0f}n")
+    deck = deck.replace("@FORCED@", trim.forced_sources(codes, vdd, SWEEP_FIRST, SWEEP_PERIOD)).replace("@STOP@", f"{stop * 1e9:.0f}n")
     deck = deck.replace("@WAVES@", f"{name}.txt")
     if "@" in deck.replace("@m.", ""):
         raise ModelError("model_codes.spice has a placeholder left")

@@ -25,6 +25,8 @@ SEARCH_TRIGGERS = 8
 CODES_FIRST = 6e-9
 CODES_PERIOD = 20e-9
 CODE_ORDER = ["dummy", "untrimmed", "longest", "shortest", "below", "above", "settle", "chosen"]
+CODE_CHANGE = 3e-9  # after the trigger before, once its opening is over, so ibias settles for 17 ns
+CODE_EDGE = 50e-12
 
 # ARBITER DECK
 ANODE_HALF = 1.6e-9  # where trim_arbiter.spice expects the replayed anode's 50% point
@@ -84,6 +86,20 @@ def fill(deck, top, temperature, params=None):
         if count != 1:
             raise TrimError(f"{deck}: expected one parameter {name}")
     return text
+
+
+def forced_sources(codes, vdd, first, period):
+    """One PWL per code bit: codes[0] for the first trigger, then each code from CODE_CHANGE after the trigger before."""
+    lines = []
+    for bit in range(5):
+        level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
+        points = [(0.0, level(codes[0]))]
+        for n, code in enumerate(codes[1:], start=1):
+            change = first + (n - 1) * period + CODE_CHANGE
+            points += [(change, level(codes[n - 1])), (change + CODE_EDGE, level(code))]
+        pairs = "\n+ ".join(f"{t:.4e} {v:.4f}" for t, v in points)
+        lines.append(f"Vforced{bit} forced{bit} 0 PWL(\n+ {pairs})")
+    return "\n".join(lines)
 
 
 def simulate(work, name, deck):
@@ -168,10 +184,11 @@ def run_search(work, top, vdd):
 
 
 def run_codes(work, top, vdd, code):
-    codes = {"untrimmed": UNTRIMMED, "longest": 0, "shortest": 31, "below": max(code - 1, 0),
+    codes = {"dummy": 31, "untrimmed": UNTRIMMED, "longest": 0, "shortest": 31, "below": max(code - 1, 0),
              "above": min(code + 1, 31), "settle": code, "chosen": code}
-    params = {f"code_{name}": value for name, value in codes.items()}
-    simulate(work, "codes", fill("trim_codes.spice", top, environment("SIGNOFF_TEMP"), params))
+    sequence = [codes[name] for name in CODE_ORDER]
+    deck = fill("trim_codes.spice", top, environment("SIGNOFF_TEMP"))
+    simulate(work, "codes", deck.replace("@FORCED@", forced_sources(sequence, vdd, CODES_FIRST, CODES_PERIOD)))
     waves = waveform.read(work / "codes.txt")
     starts = [CODES_FIRST + n * CODES_PERIOD for n in range(len(CODE_ORDER))]
     delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, starts)

@@ -6,24 +6,13 @@ trim code sweep, one trigger a code
 .include @TOP@
 .option method=gear
 .param tfirst=6n period=20n
-.param code_dummy=31 code_untrimmed=16 code_longest=0 code_shortest=31
-.param code_below=15 code_above=17 code_settle=16 code_chosen=16
-.func bit0(c) {c - 2*floor(c/2)}
-.func bit1(c) {floor(c/2) - 2*floor(c/4)}
-.func bit2(c) {floor(c/4) - 2*floor(c/8)}
-.func bit3(c) {floor(c/8) - 2*floor(c/16)}
-.func bit4(c) {floor(c/16) - 2*floor(c/32)}
 
 * FORCED CODE
-* each code is set 5 ns before its trigger, after the previous window has closed even at code 0 at ss_cold. Set
-* 2.5 ns before, an opening still moved by up to 20 ps with the code of the period before, because a code change
-* kicks ibias through the legs' drains. The first trigger after the supply ramp is not measured, and the chosen
-* code runs twice.
-Vforced0 forced0 0 PWL(0 {vdd*bit0(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit0(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit0(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit0(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit0(code_longest)} {tfirst + 3*period - 5n} {vdd*bit0(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit0(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit0(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit0(code_below)} {tfirst + 5*period - 5n} {vdd*bit0(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit0(code_above)} {tfirst + 6*period - 5n} {vdd*bit0(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit0(code_settle)} {tfirst + 7*period - 5n} {vdd*bit0(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit0(code_chosen)})
-Vforced1 forced1 0 PWL(0 {vdd*bit1(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit1(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit1(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit1(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit1(code_longest)} {tfirst + 3*period - 5n} {vdd*bit1(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit1(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit1(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit1(code_below)} {tfirst + 5*period - 5n} {vdd*bit1(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit1(code_above)} {tfirst + 6*period - 5n} {vdd*bit1(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit1(code_settle)} {tfirst + 7*period - 5n} {vdd*bit1(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit1(code_chosen)})
-Vforced2 forced2 0 PWL(0 {vdd*bit2(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit2(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit2(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit2(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit2(code_longest)} {tfirst + 3*period - 5n} {vdd*bit2(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit2(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit2(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit2(code_below)} {tfirst + 5*period - 5n} {vdd*bit2(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit2(code_above)} {tfirst + 6*period - 5n} {vdd*bit2(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit2(code_settle)} {tfirst + 7*period - 5n} {vdd*bit2(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit2(code_chosen)})
-Vforced3 forced3 0 PWL(0 {vdd*bit3(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit3(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit3(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit3(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit3(code_longest)} {tfirst + 3*period - 5n} {vdd*bit3(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit3(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit3(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit3(code_below)} {tfirst + 5*period - 5n} {vdd*bit3(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit3(code_above)} {tfirst + 6*period - 5n} {vdd*bit3(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit3(code_settle)} {tfirst + 7*period - 5n} {vdd*bit3(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit3(code_chosen)})
-Vforced4 forced4 0 PWL(0 {vdd*bit4(code_dummy)} {tfirst + 1*period - 5n} {vdd*bit4(code_dummy)} {tfirst + 1*period - 4.95n} {vdd*bit4(code_untrimmed)} {tfirst + 2*period - 5n} {vdd*bit4(code_untrimmed)} {tfirst + 2*period - 4.95n} {vdd*bit4(code_longest)} {tfirst + 3*period - 5n} {vdd*bit4(code_longest)} {tfirst + 3*period - 4.95n} {vdd*bit4(code_shortest)} {tfirst + 4*period - 5n} {vdd*bit4(code_shortest)} {tfirst + 4*period - 4.95n} {vdd*bit4(code_below)} {tfirst + 5*period - 5n} {vdd*bit4(code_below)} {tfirst + 5*period - 4.95n} {vdd*bit4(code_above)} {tfirst + 6*period - 5n} {vdd*bit4(code_above)} {tfirst + 6*period - 4.95n} {vdd*bit4(code_settle)} {tfirst + 7*period - 5n} {vdd*bit4(code_settle)} {tfirst + 7*period - 4.95n} {vdd*bit4(code_chosen)})
+* One PWL per code bit, written by benches/trim.py. Each code is set 3 ns after the trigger before it, once that
+* opening is over, because a code change kicks ibias through the legs' drains: set 5 ns before its trigger, an
+* opening still moved by up to 14 ps with the code of the period before. The first trigger after the supply ramp is
+* not measured, and the chosen code runs twice.
+@FORCED@
 
 * SUPPLY AND BIAS
 Vdd vdd 0 PWL(0 0 1n {vdd})

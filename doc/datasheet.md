@@ -45,8 +45,9 @@ once while the supply ramps below 1.62 V.
 Idle. The pull-ups hold every anode at vdd, above the excess bias, so the SPADs are below breakdown. rel fell at the
 end of the last close, so the pull-up gates float low.
 
-Opening. The trigger latch drops pre_n at once, so the pull-up gates are precharged to vdd and the pull-ups are off
-before the shortest code fires. The trimmed edge from the delay line raises pd and kick. kick turns on the strong
+Opening. The trigger latch drops pre_n at once, so the pull-up gates are precharged to vdd. The trimmed edge from
+the delay line raises pd and kick once the pull-up gates are precharged. At ss_cold the shortest codes (27 to 31)
+wait for that, and open within 7 ps of each other. kick turns on the strong
 pull-down of every driver, and the anodes fall. The replica driver at the far end of the kick line ends kick once its
 anode is within 2% of ground, and releases pre_n and off once its sense has settled. From then on a 0.42/2 keeper on
 pd holds each anode.
@@ -101,6 +102,14 @@ Liberty corner of the standard cells (ss, 1.60 V, 100 C) and its hold slack at t
 with a 5% derate. The corners are tt (1.8 V, 27 C), ss_cold (slow, 1.62 V, -20 C, high R and C) and ff_hot (fast, 1.98 V, 85 C, low R
 and C). Mismatch rows use the kit's mismatch models with fixed seeds. The crossed corners (process against supply,
 temperature and passives) are recorded outside CI in [crossed_corners.md](crossed_corners.md).
+
+## Model
+
+`model/meagate_model.sv` gives the gate-opening delay of a code as a fixed part plus a charge over the starving
+current, `T_FIXED_NS + Q_STAGE_FC / (I_UNIT_UA * (N_BASE + code + half/2))` with N_BASE = 11, and never less than
+T_FLOOR_NS, where the precharge interlock holds the opening. Window, hold-off and the arbiter's flip point are plain
+parameters. The model bench fits the parameters at each corner from the opening path at code 0, at code 16 and at
+eight times the bias, with ref idle, and compares all 32 codes with the transistors (row model_error above).
 
 ## Curves
 

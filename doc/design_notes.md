@@ -221,8 +221,8 @@ The notes below belong to the first-cut sequencer.
 - **The model bench's sweep opened code 0 14 ps early.** Each code was set 5 ns before its trigger, as the trim deck
   does, and the code change kicks ibias: code 0 after code 31 gave 1322 ps against 1337 ps (tt, 50 ps step). Each code
   is now set 3 ns after the previous trigger, and code 0 lands within 1.1 ps of the parameter run. The trim bench's
-  code deck still sets its codes 5 ns ahead, so its d0 and d31 can carry up to 14 ps of that error; its chosen code
-  follows a settle period at the same code.
+  code deck set its codes 5 ns ahead until the fourth model attempt, so its d0, d31 and neighbouring codes could carry
+  up to 14 ps of that error; it now takes the same PWLs as the model's decks.
 - **model_error missed 15 ps at every corner after three recorded attempts** (`signoff sim signoff/meagate.toml model
   --corner tt`, and ss_cold, ff_hot). The parameters came from the opening path at code 0 with ibias at 10 uA and at
   a higher current. (1) A step to 30 uA gave 18.3 ps at tt. (2) A step to 38 uA gave 15.6 ps at tt, 29.7 at ss_cold
