@@ -8,47 +8,51 @@ Vdd vdd 0 {vdd}
 Ibias vdd ibias 10u
 
 * TRIGGER AND CODE
-* Four openings through the delay line: code 31 with a 0.5 ns trigger at 2 ns, code 0 with a 20 ns trigger at 20 ns,
-* code 0 with a 0.5 ns trigger at 42 ns and code 31 with a 20 ns trigger at 60 ns.
+* Four openings through the delay line: code 31 with a 0.5 ns trigger at 2 ns, code 0 with a 12 ns trigger at 20 ns,
+* code 0 with a 0.5 ns trigger at 34 ns and code 31 with a 12 ns trigger at 44 ns. A long trigger has to stay high
+* through its opening, the window's set and the close. 12 ns covers the 4 ns windows below, and top and top_typ run a
+* 20 ns trigger against the real 12 ns window.
 Vtrig trig_pin 0 PWL(0 0 2n 0 2.1n {vdd} 2.6n {vdd} 2.7n 0
-+ 20n 0 20.1n {vdd} 40.1n {vdd} 40.2n 0
-+ 42n 0 42.1n {vdd} 42.6n {vdd} 42.7n 0
-+ 60n 0 60.1n {vdd} 80.1n {vdd} 80.2n 0)
++ 20n 0 20.1n {vdd} 32.1n {vdd} 32.2n 0
++ 34n 0 34.1n {vdd} 34.6n {vdd} 34.7n 0
++ 44n 0 44.1n {vdd} 56.1n {vdd} 56.2n 0)
 Rtrig trig_pin trig 50
-Vcode code_pin 0 PWL(0 {vdd} 18n {vdd} 18.1n 0 58n 0 58.1n {vdd})
+Vcode code_pin 0 PWL(0 {vdd} 18n {vdd} 18.1n 0 42n 0 42.1n {vdd})
 Rcode code_pin code 50
 
 * WINDOW, HOLD-OFF AND PRE-ARM
-* The window opens 2.5 ns after each trigger, after the slowest opening, and lasts 12 ns. The first period closes on
-* a hold-off at 6 ns, re-arms at its end at 13.4 ns and closes at 16.5 ns. prearm rises 1 ns before each end of the
-* hold-off and falls 200 ps after it, as the hold-off's early trip does.
-* From 82 ns the hold-off ends 1 ns, 500, 200, 100 and 50 ps before the window, one re-arm every 5 ns.
+* The window opens 2.5 ns after each trigger, after the slowest opening. The first period's window lasts 12 ns: it
+* closes on a hold-off at 6 ns, re-arms at its end at 13.4 ns and closes at 16.5 ns. prearm rises 1 ns before each
+* end of the hold-off and falls 200 ps after it, as the hold-off's early trip does.
+* The other three windows last 4 ns, to save simulated time. Every opening is over 2 ns after the window's set at
+* every corner, and nothing is read in the rest of an idle window.
+* From 58 ns the hold-off ends 1 ns, 500, 200, 100 and 50 ps before the window, one re-arm every 5 ns.
 Vwindow window_pin 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0
 + 4.5n 0 4.6n {vdd} 16.5n {vdd} 16.6n 0
-+ 22.5n 0 22.6n {vdd} 34.5n {vdd} 34.6n 0
-+ 44.5n 0 44.6n {vdd} 56.5n {vdd} 56.6n 0
-+ 62.5n 0 62.6n {vdd} 74.5n {vdd} 74.6n 0
-+ 82.5n 0 82.6n {vdd} 85n {vdd} 85.1n 0
-+ 87.5n 0 87.6n {vdd} 89.5n {vdd} 89.6n 0
-+ 92.5n 0 92.6n {vdd} 94.2n {vdd} 94.3n 0
-+ 97.5n 0 97.6n {vdd} 99.1n {vdd} 99.2n 0
-+ 102.5n 0 102.6n {vdd} 104.05n {vdd} 104.15n 0)
++ 22.5n 0 22.6n {vdd} 26.5n {vdd} 26.6n 0
++ 36.5n 0 36.6n {vdd} 40.5n {vdd} 40.6n 0
++ 46.5n 0 46.6n {vdd} 50.5n {vdd} 50.6n 0
++ 58.5n 0 58.6n {vdd} 61n {vdd} 61.1n 0
++ 63.5n 0 63.6n {vdd} 65.5n {vdd} 65.6n 0
++ 68.5n 0 68.6n {vdd} 70.2n {vdd} 70.3n 0
++ 73.5n 0 73.6n {vdd} 75.1n {vdd} 75.2n 0
++ 78.5n 0 78.6n {vdd} 80.05n {vdd} 80.15n 0)
 Rwindow window_pin window 50
 Vholdoff holdoff_pin 0 PWL(0 {vdd} 0.8n {vdd} 0.9n 0
 + 6n 0 6.1n {vdd} 13.4n {vdd} 13.5n 0
-+ 82n 0 82.1n {vdd} 84n {vdd} 84.1n 0
-+ 87n 0 87.1n {vdd} 89n {vdd} 89.1n 0
-+ 92n 0 92.1n {vdd} 94n {vdd} 94.1n 0
-+ 97n 0 97.1n {vdd} 99n {vdd} 99.1n 0
-+ 102n 0 102.1n {vdd} 104n {vdd} 104.1n 0)
++ 58n 0 58.1n {vdd} 60n {vdd} 60.1n 0
++ 63n 0 63.1n {vdd} 65n {vdd} 65.1n 0
++ 68n 0 68.1n {vdd} 70n {vdd} 70.1n 0
++ 73n 0 73.1n {vdd} 75n {vdd} 75.1n 0
++ 78n 0 78.1n {vdd} 80n {vdd} 80.1n 0)
 Rholdoff holdoff_pin holdoff 50
 Vprearm prearm_pin 0 PWL(0 0
 + 12.4n 0 12.5n {vdd} 13.6n {vdd} 13.7n 0
-+ 83n 0 83.1n {vdd} 84.2n {vdd} 84.3n 0
-+ 88n 0 88.1n {vdd} 89.2n {vdd} 89.3n 0
-+ 93n 0 93.1n {vdd} 94.2n {vdd} 94.3n 0
-+ 98n 0 98.1n {vdd} 99.2n {vdd} 99.3n 0
-+ 103n 0 103.1n {vdd} 104.2n {vdd} 104.3n 0)
++ 59n 0 59.1n {vdd} 60.2n {vdd} 60.3n 0
++ 64n 0 64.1n {vdd} 65.2n {vdd} 65.3n 0
++ 69n 0 69.1n {vdd} 70.2n {vdd} 70.3n 0
++ 74n 0 74.1n {vdd} 75.2n {vdd} 75.3n 0
++ 79n 0 79.1n {vdd} 80.2n {vdd} 80.3n 0)
 Rprearm prearm_pin prearm 50
 
 * OPENING PATH, SEQUENCER AND ROW
@@ -116,7 +120,7 @@ save v(trig) v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(
 + v(anode_a4) v(anode_b4) v(anode_a5) v(anode_b5) v(anode_a6) v(anode_b6) v(anode_a7) v(anode_b7)
 + v(xpixel0.s_a) v(xpixel0.s_b) v(xpixel1.s_a) v(xpixel1.s_b) v(xpixel2.s_a) v(xpixel2.s_b) v(xpixel3.s_a) v(xpixel3.s_b)
 + v(xpixel4.s_a) v(xpixel4.s_b) v(xpixel5.s_a) v(xpixel5.s_b) v(xpixel6.s_a) v(xpixel6.s_b) v(xpixel7.s_a) v(xpixel7.s_b)
-tran 10p 107n 0 50p
+tran 10p 83n 0 50p
 set wr_singlescale
 set wr_vecnames
 wrdata deadtime.txt v(trig) v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(off)
