@@ -111,7 +111,7 @@ Chit7 hit7 0 5f
 
 .control
 set num_threads=1
-save v(trig) v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(off)
+save v(holdoff) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
 + v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
 + v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)
@@ -123,7 +123,7 @@ save v(trig) v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(
 tran 10p 83n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata deadtime.txt v(trig) v(window) v(holdoff) v(trig_early) v(kick) v(pd) v(pre_n) v(rel) v(off)
+wrdata deadtime.txt v(holdoff) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
 + v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
 + v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)
