@@ -85,7 +85,8 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - The trigger block latches the opening request on trig's rising edge and clears it once the
        window is set, so the delay line and the sequencer see the same request for any width.
      - top runs a 0.5 ns and a 20 ns trigger at every corner; top_typ runs both at tt. The
-       deadtime bench opens with 0.5 ns and 20 ns triggers at codes 31 and 0 (C7).
+       deadtime bench opens with 0.5 ns and 12 ns triggers at codes 31 and 0, the long one
+       still high at its 4 ns window's close (C7).
    * - S2
      - The MIM capacitor's corner alone moved the window outside 11.0 to 13.0 ns.
      - serious
@@ -165,7 +166,8 @@ row names the bench and row that now cover it. "The CI run" is the clean-clone r
    * - C7
      - The deadtime bench never opened at code 31 or with 0.5 and 20 ns triggers.
      - minor
-     - The bench opens through the delay line at codes 31 and 0 with both trigger widths.
+     - The bench opens through the delay line at codes 31 and 0 with a short and a long trigger
+       (0.5 ns, and 12 ns against a 4 ns window).
      - Row dead_time on deadtime, which prints the opening dead time of each code and width.
    * - C8
      - The first decision after the ramp called a 984.8 ps opening late at tt.

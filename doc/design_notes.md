@@ -347,3 +347,14 @@ The notes below belong to the first-cut sequencer.
   (`signoff sim signoff/meagate.toml edge --corner ss_cold -j 1`), fall_ps was 246.66 ps with a 5 ps step in 80.0 CPU
   seconds, 248.25 ps with 30 ps in 29.3 s, and 248.50 ps with 50 ps in 29.3 s: the 50 ps step moves the figure by
   1.84 ps. The co-simulated trim logic cannot follow a rejected step in the detect deck, which keeps its print step.
+- **Shorter runs saved less than their simulated time.** skew's trigger period went from 25 to 20 ns (406 to 321 ns),
+  deadtime's idle windows from 12 to 4 ns with 12 ns long triggers (107 to 83 ns), and power averages three periods
+  instead of nine (266 to 116 ns). By ngspice's own CPU count, deadtime lost 22% of its simulated time but 9% of its
+  iterations and skew 21% but 7.5%, since idle 50 ps steps take one or two iterations each and every edge is still
+  read. Before and after, with `signoff sim` at the rows' corners: skew 12.3009 to 12.3003 ps at tt, power 1.06134 to
+  1.06154 mW, dead_time 72.73 ps at ff_hot (two samples) unchanged, and no deadtime figure moved by more than 0.5%.
+- **deadtime at a 50 ps step is far from its converged result on the delay line.** At ss_cold sample 2, with 50, 10
+  and 5 ps steps, open_0_long came out at 654.8, 929.2 and 931.8 ps, dead_ps at 165.9, 180.0 and 179.6 ps, and
+  off_after_sense at 68.1, 46.1 and 45.6 ps; at ff_hot sample 1 dead_ps was 84.9 ps at 50 ps and 95.2 ps at 10 ps.
+  The dead_time row errs on the safe side at 50 ps, while off_after_sense (no row) reads 22 ps long. A 10 ps step
+  would double the bench's CPU time, so it stays at 50 ps.
