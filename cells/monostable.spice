@@ -5,7 +5,7 @@
 * The early trip's gate adds to the ramp, and the trip's load is three times the first one's, so the charge current
 * grows by factors refitted at 7.3 and 12 ns. The last factor and the window's extra capacitor make room for the
 * supply-tracking capacitor below.
-.param cap_w={0.6 + 0.53*(timing - 7.4)}
+.param cap_w={0.6 + 0.61*(timing - 7.4)}
 .param charge_w={1.21*(1.295 - 0.0066*(timing - 7.3))*6*(1.527 - 0.00674*(timing - 7.4))*(1.856 - 0.0811*(timing - 7.4))}
 .param track_w={0.223*charge_w}
 * BIAS
