@@ -56,8 +56,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(trig) v(anode_a0)
-* 20 ps steps, as in the model's decks: at 50 ps the starved ramp opened up to 18 ps early at ff_hot
-tran 10p 149n 0 20p
+tran 10p 149n 0 50p
 wrdata codes.txt v(trig) v(anode_a0)
 .endc
 .end

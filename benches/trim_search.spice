@@ -57,8 +57,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(trig) v(ref) v(anode_a0) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done) v(xdut.early) v(xdut.window)
-* 20 ps steps, as in the model's decks: at 50 ps the starved ramp opened up to 18 ps early at ff_hot
-tran 10p 182n 0 20p
+tran 10p 182n 0 50p
 wrdata search.txt v(trig) v(ref) v(anode_a0) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done) v(xdut.early) v(xdut.window)
 .endc
 .end

@@ -9,7 +9,7 @@ Xdelay trig_early ibias code0 code1 code2 code3 code4 half open vdd vss delay_li
 * WINDOW AND HOLD-OFF
 Xbias ibias window_bias holdoff_bias vdd vss bias
 Xwindow open vss window_bias window window_prearm vdd vss monostable timing=12
-Xholdoff out trig_early holdoff_bias holdoff prearm vdd vss monostable timing=7.3 $ 7.27 ns at tt, the shortest corner, 7.43 at ss_cold
+Xholdoff out trig_early holdoff_bias holdoff prearm vdd vss monostable timing=7.3 $ 7.29 ns at tt, 7.28 at ss_cold, the shortest corner, 7.55 at ff_hot
 
 * SEQUENCER AND ROW WIRES
 Xsequencer trig_early open window holdoff prearm kick pd pre_n rel off vdd vss sequencer

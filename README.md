@@ -116,16 +116,18 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 Every binding row that is missed, and every part not built yet, is listed in `signoff/pending` with its best figure,
 and CI prints that list. In short:
 
-- Over pixel_mc's 40 mismatch samples at ss_cold, photon to re-armed runs up to 9.87 ns and off_delay up to 503 ps,
+- Over pixel_mc's 40 mismatch samples at ss_cold, photon to re-armed runs up to 9.72 ns and off_delay up to 504 ps,
   against the 9.5 ns and 500 ps that hold at the nominal corners (rows rearm and off_delay). The delay line's own
-  bias diode sets about 3.4% of the timers' current, which leaves no room at 3 sigma between a hold-off of at least
-  7.2 ns at every corner and a re-arm within 9.5 ns.
-- At the crossed corner ss 1.98 V -20 C the hold-off is 7.09 ns, under its 7.2 ns minimum, because the timers'
-  charge current still rises with vdd at the slow, cold corner (doc/crossed_corners.md).
+  bias diode sets about 0.20 ns of the hold-off's 0.27 ns sigma, which leaves no room at 3 sigma between a hold-off
+  of at least 7.2 ns at every corner and a re-arm within 9.5 ns.
+- doc/crossed_corners.md is the record of `make crossed` on c120af1, before the timers followed the supply at the
+  slow, cold corner. With that change, the hold-off at the crossed corner ss 1.98 V -20 C is 7.286 ns in a run of
+  the top bench alone at that corner (doc/design_notes.md); the whole record has not been rerun.
 - The trimmed error over temperature (a stretch row) misses 60 ps at the temperature ends, and the local step at
   1.00 ns is above 30 ps at ff_hot.
 - With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the
   plan's 50 mV.
+
 ## Use
 
 Two commands do all the set-up and work:

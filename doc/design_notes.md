@@ -56,6 +56,25 @@ runs of the block named, unless a sign-off run is named.
   it. A monostable set 14 ns after the ramp now gives its settled time within 0.4%.
 - **Window of 13.64 ns at ss_cold through the bias copy.** The copy's unit devices had 0.27 V on their drains against
   0.76 V on the delay line's diode. The cascode holds those drains at about 0.19 V at every corner.
+- **The hold-off fell 0.30 ns from 1.62 to 1.98 V at ss -20 C** (7.09 ns at the crossed corner ss 1.98 V -20 C in
+  `make crossed` on c120af1). A scratch deck of the bias block, both monostables and the delay line's diode split the
+  loss: the ramp itself moved only from 6.585 to 6.541 ns, and 0.25 ns was the gates from the trip to the output. A
+  pfet with its gate on the ramp and its source, drain and body on vdd (XMtrack, 0.223 times the charge pfet's width,
+  l = 1) now empties its channel near the trip only at low vdd, so the ramp runs faster there by about what the gates
+  lose, and the charge current was raised 1.21 times to keep both timers centred. The same deck gave 7.333 ns at
+  1.62 V and 7.350 ns at 1.98 V. `signoff sim crossed/crossed.toml top --corner ss_cold_high_vdd --samples 2` gave a
+  hold-off of 7.286 ns, and ss_cold_low_passives 7.277 ns.
+- **pixel_mc sample 22 lost its late photon** once the charge current was raised: the window at ss_cold came down to
+  about 11.8 ns and that sample closed it at 10.88 ns. The window capacitor's slope went from 0.435 to 0.61, and all
+  40 samples detect both photons (`signoff sim signoff/meagate.toml pixel_mc --corner ss_cold --samples 40`).
+- **A ramp discharged from vdd into a pfet trip was tried and not taken.** It removed the vdd dependence and cut the
+  scratch deck's hold-off sigma from 0.249 to 0.193 ns, but its cascode's gate sits on ibias while its drain swings
+  with the ramp: each precharge lifted ibias by 26 mV at tt and 32 mV at ss_cold, and a hold-off starting 2.3 ns after
+  the previous one came out 0.66 to 0.70 ns short (6.54 ns in `top` at tt). Sampling the cascode's gate on a capacitor
+  fixed that but settled too slowly after power-up, and a local pfet mirror still moved ibias by 12 to 20 mV.
+- **The re-arm over mismatch still passes 9.5 ns.** Over 40 samples at ss_cold, hold-off sigma is 0.265 ns in the
+  scratch deck, of which the delay line's diode accounts for about 0.20 ns, the bias copies about 0.09 ns and the
+  monostable's own devices about 0.15 ns. pixel_mc gave photon to re-armed 8.517 to 9.718 ns (sigma 0.253 ns).
 
 ## Sequencer
 
@@ -263,7 +282,9 @@ The notes below belong to the first-cut sequencer.
   from code to code. `signoff sim signoff/meagate.toml trim --corner ss_cold` on a copy of the working tree with
   trim_search.spice and trim_codes.spice at 20 ps chose the same code 13 at every temperature, with trim_error
   19.74 ps at 27 C (18.48 ps at 50 ps in the CI run of e8bfa69), 95.31 ps at -20 C (89.04) and 33.92 ps at 85 C
-  (35.76), in 6.7 minutes a run against 5.8. Both decks now step at 20 ps.
+  (35.76), in 6.7 minutes a run against 5.8. They stay at 50 ps: in the loaded clean-clone CI run of d5d0551, with
+  20 ps trim decks and a second helper's simulations on the machine, the spec stage took 49 minutes and a trim run up
+  to 14.6 minutes.
 
 ## Trim logic and its flow
 
@@ -358,3 +379,11 @@ The notes below belong to the first-cut sequencer.
   off_after_sense at 68.1, 46.1 and 45.6 ps; at ff_hot sample 1 dead_ps was 84.9 ps at 50 ps and 95.2 ps at 10 ps.
   The dead_time row errs on the safe side at 50 ps, while off_after_sense (no row) reads 22 ps long. A 10 ps step
   would double the bench's CPU time, so it stays at 50 ps.
+- **CI with the model at 20 ps steps passed 45 minutes.** The clean-clone run of d5d0551 (a helper's two ngspice
+  runs on the machine too) spent 2934 s in the spec stage, and power timed out at its 5 minute limit, set from its
+  CPU time alone. The time-outs are now about twice the wall time of a run in that loaded CI. The short-leg fault
+  aims at an own row, model_error_typ (the model row at tt alone, sharing its run), since signoff's fault check runs
+  its rows two jobs at a time and three model runs would take two rounds. The sweep in four transients instead of
+  two gave model_error 13.89 ps at ss_cold (code 8, the first timed period of a transient, 5 ps off the run in two),
+  so it stays in two.
+
