@@ -383,7 +383,11 @@ The notes below belong to the first-cut sequencer.
   runs on the machine too) spent 2934 s in the spec stage, and power timed out at its 5 minute limit, set from its
   CPU time alone. The time-outs are now about twice the wall time of a run in that loaded CI. The short-leg fault
   aims at an own row, model_error_typ (the model row at tt alone, sharing its run), since signoff's fault check runs
-  its rows two jobs at a time and three model runs would take two rounds. The sweep in four transients instead of
-  two gave model_error 13.89 ps at ss_cold (code 8, the first timed period of a transient, 5 ps off the run in two),
-  so it stays in two.
+  its rows two jobs at a time and three model runs would take two rounds. The clean-clone CI run of e16c441 took
+  2790 s (spec 2401 s, faults 348 s), with top_typ (12 minutes from minute 28) the last run of the spec stage and the
+  short-leg fault's model run most of the fault stage. The sweep now runs in four transients instead of two, which
+  halves the fault's rerun. The first timed period of each transient (codes 8 and 24) then comes after a single
+  unmeasured period from power-up, and at ss_cold that moved code 8 by 5 ps against the run in two transients
+  (model_error 13.89 ps at code 8 against 9.72 ps, `signoff sim signoff/meagate.toml model --corner ss_cold` before
+  the timers were merged).
 
