@@ -29,7 +29,7 @@ IBIAS_FLOOR = 80e-6
 # SWEEP DECK TIMING
 SWEEP_FIRST = 6e-9
 SWEEP_PERIOD = 20e-9
-SWEEP_PARTS = 4  # transients run side by side, each after one unmeasured period, to cut the bench's wall time
+SWEEP_PARTS = 2  # transients run side by side, each after one unmeasured period, to halve the bench's wall time
 
 MODEL_RESOLUTION = 1.5e-3  # ns, the driver's timed delay against the model's own figure at a 1 ps precision
 

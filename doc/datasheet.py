@@ -21,7 +21,7 @@ def rows(table):
 
 
 def source(name, status):
-    if name == "model_error":
+    if name in ("model_error", "model_error_typ"):
         return "model against the schematic"
     if name in LOGIC:
         return LOGIC[name]

@@ -25,21 +25,21 @@ trig ─► trigger latch ─┬─► delay_line (5-bit trim) ─► open ─�
 ## Results
 
 <!-- results from signoff -->
-From the spec/table.md of the clean-clone CI run of commit e8bfa69 on 2026-12-20 (`.ci/run` with an empty HOME, exit 0, 93 tests passed, SIGNOFF OPEN for meagate and SIGNOFF PASS for the drawn pixel). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is 217 ps at worst (ss_cold), extracted, in the same run. The logic rows come from the RTL in Icarus and from the routed trim logic.
+From the spec/table.md of the clean-clone CI run of commit e16c441 on 2026-12-20 (`.ci/run` with an empty HOME, exit 0, 93 tests passed, SIGNOFF PASS for meagate with its three planted faults caught, and SIGNOFF PASS for the drawn pixel with its layout fault caught). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is in the pixel's table of the same run. The logic rows come from the RTL in Icarus and from the routed trim logic. The model rows compare the model with the schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.46 | ps | ss_cold | 183.43 | 235.46 | met on the schematic |
+| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.5 | ps | ss_cold | 183.42 | 235.5 | met on the schematic |
 | Gate-on anode edge at typical (stretch) | at most 350 | 203.46 | ps | tt | 203.46 | 203.46 | met on the schematic (stretch) |
-| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 50.083 | ps | ff_hot, 3sigma of 30 samples | 50.083 | 184.91 | met on the schematic |
-| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.7904 | mV | ff_hot | 5.7904 | 5.7904 | met on the schematic |
-| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.301 | ps | tt | 11.382 | 12.301 | met on the schematic |
+| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 50.054 | ps | ff_hot, 3sigma of 30 samples | 50.054 | 184.72 | met on the schematic |
+| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.9505 | mV | ff_hot | 5.9505 | 5.9505 | met on the schematic |
+| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.299 | ps | tt | 11.383 | 12.299 | met on the schematic |
 | Photons detected of two: one in the window, one after the hold-off (every sample) | at least 2 | 2 |  | ss_cold sample 1 | 2 | 2 | met on the schematic |
-| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 18.477 | ps | ss_cold temp=27 | 1.2607 | 18.477 | met on the schematic |
-| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 89.039 | ps | ss_cold temp=-20 | 35.763 | 89.039 | missed on the schematic (stretch) |
-| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 863.19 | ps | tt temp=-20 | 715.64 | 1035.5 | measured on the schematic (stretch) |
-| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0613 | mW | tt | 1.0613 | 1.0613 | met on the schematic |
-| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 29.658 | ps | ss_cold | 15.639 | 29.658 | missed on the schematic |
+| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 17.637 | ps | ss_cold temp=27 | 0.34488 | 17.637 | met on the schematic |
+| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 88.35 | ps | ss_cold temp=-20 | 37.1 | 88.35 | missed on the schematic (stretch) |
+| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 866.86 | ps | tt temp=-20 | 719.03 | 1040.2 | measured on the schematic (stretch) |
+| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0815 | mW | tt | 1.0815 | 1.0815 | met on the schematic |
+| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | 8.4738 | 9.3752 | met on the schematic |
 | Whole circuit, long run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit, short run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Self-checking bench of the trim search around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -47,10 +47,11 @@ From the spec/table.md of the clean-clone CI run of commit e8bfa69 on 2026-12-20
 | Routing, DRC and antenna violations of the trim logic's OpenROAD run | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow corner, 5% derate | at least 0 | 2.386 | ns | tt | 2.386 | 2.386 | met |
 | Worst hold slack at the fast corner, 5% derate | at least 0 | 0.18 | ns | tt | 0.18 | 0.18 | met |
-| Every window of the short whole-circuit run | at least 11, at most 13 | 12.312 | ns | ff_hot | 11.909 | 12.312 | met on the schematic |
-| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2245 | ns | tt | 7.2245 | 7.5683 | met on the schematic |
-| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.4071 | ns | ss_cold | 8.4916 | 9.4071 | met on the schematic |
-| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.11 | ps | ss_cold | 246.53 | 471.11 | met on the schematic |
+| Every window of the short whole-circuit run | at least 11, at most 13 | 12.702 | ns | ff_hot | 12.192 | 12.702 | met on the schematic |
+| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2766 | ns | ss_cold | 7.2766 | 7.7839 | met on the schematic |
+| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.2889 | ns | ss_cold | 8.6583 | 9.2889 | met on the schematic |
+| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.19 | ps | ss_cold | 246.54 | 471.19 | met on the schematic |
+| Model against transistors at tt alone, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | 9.3752 | 9.3752 | met on the schematic |
 | A SPAD of 1 mA peak avalanche current, one photon after off's release, reported on out within 1 ns | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 <!-- end of results -->
 
@@ -63,25 +64,25 @@ The two plots are drawn by `doc/plots.py` (it needs matplotlib) from the wavefor
 ## Simulation time
 
 <!-- minutes from signoff -->
-The same CI run took 2375 s of wall time on 8 cores, alone on the machine. A run's minutes are the time from its first file to its last, one ngspice thread a run; sar_flow, sar_bench and sar_reset run OpenROAD and Icarus instead.
+The same CI run took 2790 s of wall time on 8 cores, alone on the machine, over the 45 minutes allowed (signoff/pending, ci_time): 2401 s in the spec stage and 348 s in the fault stage. A run's minutes are the time from its first file to its last, one ngspice thread a run, except model, which runs its block deck and two sweep transients side by side; sar_flow, sar_bench and sar_reset run OpenROAD and Icarus instead.
 
 | Bench | Runs | Minutes in all | Longest run |
 |---|---|---|---|
-| deadtime | 90 | 83.5 | 1.1 |
-| detect | 3 | 3.5 | 1.2 |
-| droop | 1 | 0.7 | 0.7 |
+| deadtime | 90 | 71.4 | 1.0 |
+| detect | 3 | 4.3 | 1.7 |
+| droop | 1 | 0.8 | 0.8 |
 | edge | 3 | 1.7 | 0.6 |
-| model | 3 | 25.5 | 8.5 |
-| pixel_mc | 40 | 45.0 | 1.4 |
-| power | 1 | 5.3 | 5.3 |
+| model | 3 | 33.1 | 11.3 |
+| pixel_mc | 40 | 42.3 | 1.2 |
+| power | 1 | 4.6 | 4.6 |
 | sar_bench | 1 | 0.0 | 0.0 |
-| sar_flow | 1 | 3.2 | 3.2 |
+| sar_flow | 1 | 3.6 | 3.6 |
 | sar_reset | 1 | 0.0 | 0.0 |
-| skew | 3 | 37.6 | 12.9 |
-| top | 3 | 8.7 | 3.0 |
-| top_typ | 1 | 9.8 | 9.8 |
-| trim | 9 | 52.9 | 6.4 |
-| all | | 277.4 | |
+| skew | 3 | 35.2 | 12.0 |
+| top | 3 | 12.7 | 4.4 |
+| top_typ | 1 | 12.0 | 12.0 |
+| trim | 9 | 63.8 | 9.9 |
+| all | | 285.4 | |
 <!-- end of minutes -->
 
 ## Ports
@@ -123,6 +124,9 @@ and CI prints that list. In short:
 - doc/crossed_corners.md is the record of `make crossed` on c120af1, before the timers followed the supply at the
   slow, cold corner. With that change, the hold-off at the crossed corner ss 1.98 V -20 C is 7.286 ns in a run of
   the top bench alone at that corner (doc/design_notes.md); the whole record has not been rerun.
+- CI takes 46.5 minutes (the run of e16c441), over the 45 minutes allowed. The whole-circuit run top_typ is the
+  last of the spec stage, and the model bench, whose decks need 20 ps steps to hold 15 ps, is rerun for its planted
+  fault.
 - The trimmed error over temperature (a stretch row) misses 60 ps at the temperature ends, and the local step at
   1.00 ns is above 30 ps at ff_hot.
 - With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the

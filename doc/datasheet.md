@@ -67,21 +67,21 @@ At the hold-off's end only pd and kick rise, and the group is armed again if the
 ## Results
 
 <!-- results from signoff -->
-From the clean-clone CI run of commit e8bfa69 on 2026-12-20, the same run as the README's table.
+From the clean-clone CI run of commit e16c441 on 2026-12-20 (SIGNOFF PASS for meagate and for the drawn pixel).
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.46 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
+| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.5 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
 | Gate-on anode edge at typical (stretch) | at most 350 | 203.46 | ps | tt | schematic, pixel extracted | met on the schematic (stretch) |
-| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 50.083 | ps | ff_hot, 3sigma of 30 samples | schematic, pixel extracted | met on the schematic |
-| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.7904 | mV | ff_hot | schematic, pixel extracted | met on the schematic |
-| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.301 | ps | tt | schematic, pixel extracted | met on the schematic |
+| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 50.054 | ps | ff_hot, 3sigma of 30 samples | schematic, pixel extracted | met on the schematic |
+| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.9505 | mV | ff_hot | schematic, pixel extracted | met on the schematic |
+| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.299 | ps | tt | schematic, pixel extracted | met on the schematic |
 | Photons detected of two: one in the window, one after the hold-off (every sample) | at least 2 | 2 |  | ss_cold sample 1 | schematic, pixel extracted | met on the schematic |
-| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 18.477 | ps | ss_cold temp=27 | schematic, pixel extracted | met on the schematic |
-| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 89.039 | ps | ss_cold temp=-20 | schematic, pixel extracted | missed on the schematic (stretch) |
-| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 863.19 | ps | tt temp=-20 | schematic, pixel extracted | measured on the schematic (stretch) |
-| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0613 | mW | tt | schematic, pixel extracted | met on the schematic |
-| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 29.658 | ps | ss_cold | model against the schematic | missed on the schematic |
+| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 17.637 | ps | ss_cold temp=27 | schematic, pixel extracted | met on the schematic |
+| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 88.35 | ps | ss_cold temp=-20 | schematic, pixel extracted | missed on the schematic (stretch) |
+| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 866.86 | ps | tt temp=-20 | schematic, pixel extracted | measured on the schematic (stretch) |
+| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0815 | mW | tt | schematic, pixel extracted | met on the schematic |
+| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | model against the schematic | met on the schematic |
 | Whole circuit, long run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | schematic, pixel extracted | met on the schematic |
 | Whole circuit, short run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | schematic, pixel extracted | met on the schematic |
 | Self-checking bench of the trim search around the model: failed checks | at most 0 | 0 |  | tt | RTL in Icarus, around the model | met |
@@ -89,10 +89,11 @@ From the clean-clone CI run of commit e8bfa69 on 2026-12-20, the same run as the
 | Routing, DRC and antenna violations of the trim logic's OpenROAD run | at most 0 | 0 |  | tt | routed logic | met |
 | Worst setup slack at the slow corner, 5% derate | at least 0 | 2.386 | ns | tt | routed logic | met |
 | Worst hold slack at the fast corner, 5% derate | at least 0 | 0.18 | ns | tt | routed logic | met |
-| Every window of the short whole-circuit run | at least 11, at most 13 | 12.312 | ns | ff_hot | schematic, pixel extracted | met on the schematic |
-| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2245 | ns | tt | schematic, pixel extracted | met on the schematic |
-| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.4071 | ns | ss_cold | schematic, pixel extracted | met on the schematic |
-| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.11 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
+| Every window of the short whole-circuit run | at least 11, at most 13 | 12.702 | ns | ff_hot | schematic, pixel extracted | met on the schematic |
+| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2766 | ns | ss_cold | schematic, pixel extracted | met on the schematic |
+| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.2889 | ns | ss_cold | schematic, pixel extracted | met on the schematic |
+| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.19 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
+| Model against transistors at tt alone, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | model against the schematic | met on the schematic |
 | A SPAD of 1 mA peak avalanche current, one photon after off's release, reported on out within 1 ns | at least 1 | 1 |  | tt | schematic, pixel extracted | met on the schematic |
 | Gate-on anode edge of the drawn pixel alone, 20 to 80%, worse of its two anodes, extracted | at most 500 | 217.41 | ps | ss_cold | extracted layout | met |
 <!-- end of results -->

@@ -385,9 +385,9 @@ The notes below belong to the first-cut sequencer.
   aims at an own row, model_error_typ (the model row at tt alone, sharing its run), since signoff's fault check runs
   its rows two jobs at a time and three model runs would take two rounds. The clean-clone CI run of e16c441 took
   2790 s (spec 2401 s, faults 348 s), with top_typ (12 minutes from minute 28) the last run of the spec stage and the
-  short-leg fault's model run most of the fault stage. The sweep now runs in four transients instead of two, which
-  halves the fault's rerun. The first timed period of each transient (codes 8 and 24) then comes after a single
-  unmeasured period from power-up, and at ss_cold that moved code 8 by 5 ps against the run in two transients
-  (model_error 13.89 ps at code 8 against 9.72 ps, `signoff sim signoff/meagate.toml model --corner ss_cold` before
-  the timers were merged).
+  short-leg fault's model run most of the fault stage. The sweep in four transients instead of two (commit e193c7c)
+  cut the fault stage to 275 s but lengthened the spec stage to 2489 s, 2806 s in all, and the first timed period of
+  each transient (codes 8 and 24), after a single unmeasured period from power-up, moved code 8 by 5 ps at ss_cold
+  (model_error 13.89 ps against 9.28 ps). The sweep stays in two transients. Both runs take longer than the 45
+  minutes that CI is allowed.
 
