@@ -114,9 +114,10 @@ def simulate_together(work, decks):
         with open(work / f"{name}.log", "w") as log:
             runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=work, stdout=log,
                                           stderr=subprocess.STDOUT)
+    for run in runs.values():
+        run.wait()
     outputs = {}
     for name, run in runs.items():
-        run.wait()
         outputs[name] = (work / f"{name}.log").read_text()
         errors = [line for line in outputs[name].splitlines()
                   if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line]
