@@ -1,5 +1,7 @@
 * SUPPLY RAMP
-Vdd vdd 0 PWL(0 0 5n {vdd})
+* The ramp reaches the macro's rails vdd and vss through the deck's supply network, supply_ideal.spice or
+* supply_bonded.spice.
+Vdd supply 0 PWL(0 0 5n {vdd})
 
 * TRIGGER AND REFERENCE, 50 OHM AND 100 PS EDGES
 * trig_search and ref_search come from search.spice or idle.spice, in series with the deck's own periods
@@ -36,5 +38,5 @@ Xspad_b6 anode_b6 ph_b6 spad
 Xspad_b7 anode_b7 ph_b7 spad
 
 * MACRO
-Xdut trig ref ibias cal rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 out code0 code1 code2 code3 code4 cal_done vdd 0 meagate
+Xdut trig ref ibias cal rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 out code0 code1 code2 code3 code4 cal_done vdd vss meagate
 Cout out 0 50f

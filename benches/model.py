@@ -43,13 +43,7 @@ class ModelError(RuntimeError):
 # NETLIST
 def forced_top(work):
     """The macro with its trim logic replaced by forced code levels, as in the trim bench's code sweep."""
-    top = trim.resolve(ROOT / "cells" / "meagate.spice", work)
-    forced = work / "meagate.forced.spice"
-    forced.write_text(top.read_text().replace(
-        f".include {work / 'trim_logic.resolved.spice'}", f".include {ROOT / 'benches/trim_forced.spice'}"))
-    if forced.read_text() == top.read_text():
-        raise ModelError("the forced trim logic did not replace the search logic")
-    return forced
+    return trim.macro(work, "benches/trim_forced.spice")
 
 
 # BLOCK SIMULATIONS

@@ -1,7 +1,9 @@
 meagate supply power at 40 MHz with no detections
 .include ../benches/spad.spice
+.include fixed_code.spice
 .include ../cells/meagate.spice
 .include fixture.spice
+.include supply_ideal.spice
 .include idle.spice
 .include dark.spice
 .param tfirst=16n period=25n twidth=4n

@@ -1,7 +1,9 @@
 meagate detection-to-output skew, a photon on each SPAD in its own period
 .include ../benches/spad.spice
+.include fixed_code.spice
 .include ../cells/meagate.spice
 .include fixture.spice
+.include supply_ideal.spice
 .include idle.spice
 * The periods are 20 ns, not the 25 ns of 40 MHz, to save simulated time. The figure reads only photon to out, and
 * each close is over before the next trigger at every corner.

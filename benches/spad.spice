@@ -23,9 +23,9 @@ Bavalanche 0 anode I = v(build) * max(0, ({vex} - v(anode)) / {rs})
 .model spad_dac dac_bridge(out_low=0 out_high=1 out_undef=0 t_rise=1p t_fall=1p)
 .ends spad
 
-* photon a fixed delay after the anode falls through half the supply, while enable is above 0.5 V
-.subckt armed_photon anode enable photon delay=100p
-Barmed armed 0 V = (v(anode) < {vdd / 2} && v(enable) > 0.5) ? 1 : 0
+* photon a fixed delay after the anode falls through level, while enable is above 0.5 V
+.subckt armed_photon anode enable photon level=1.5 delay=1p
+Barmed armed 0 V = (v(anode) < {level} && v(enable) > 0.5) ? 1 : 0
 Awatch [armed] [armed_d] armed_adc
 Aphoton [armed_d] [photon] armed_dac
 .model armed_adc adc_bridge(in_low=0.5 in_high=0.5 rise_delay={delay} fall_delay=1p)

@@ -1,14 +1,17 @@
 meagate whole circuit from a supply ramp, three periods at 40 MHz
 .include ../benches/spad.spice
+.include ../cells/trim_logic.spice
 .include ../cells/meagate.spice
 .include fixture.spice
+.include supply_ideal.spice
 .include idle.spice
 .param tfirst=16n period=25n twidth=4n
 * the shortest and a longer-than-window trigger, so the opening never depends on trig's level
 .param tw0=0.5n tw2=20n
 .param t_early=2.2n t_inside=9.2n t_pair=11.75n t_late=11.3n t_after=16n
-* the photon between the arming and off's release follows its own anode's fall
-.param t_armed=100p
+* The photon at the arming instant comes as its own anode falls through V_EX, where the SPAD is first above
+* breakdown, and waits longest for off's release.
+.param v_armed=1.5
 
 * PHOTONS
 .param tp1 = {tfirst + 0*period + t_late}
@@ -29,7 +32,7 @@ Vph_b0 ph_b0 0 PWL(0 0 {tp3} 0 {tp3 + 10p} 1 {tp3 + 1n} 1 {tp3 + 1.01n} 0)
 Vph_b1 ph_b1 0 0
 Vph_b2 ph_b2 0 0
 Ven_b3 enable_b3 0 PWL(0 0 {tfirst + 0*period + 0.3n} 0 {tfirst + 0*period + 0.31n} 1 {tfirst + 0*period + 5n} 1 {tfirst + 0*period + 5.01n} 0)
-Xph_b3 anode_b3 enable_b3 ph_b3 armed_photon delay={t_armed}
+Xph_b3 anode_b3 enable_b3 ph_b3 armed_photon level={v_armed} delay=1p
 Vph_b4 ph_b4 0 0
 Vph_b5 ph_b5 0 0
 Vph_b6 ph_b6 0 PWL(0 0 {tp5} 0 {tp5 + 10p} 1 {tp5 + 1n} 1 {tp5 + 1.01n} 0)

@@ -1,14 +1,17 @@
 meagate whole circuit from a supply ramp, a trim search, then ten periods at 40 MHz
 .include ../benches/spad.spice
+.include ../cells/trim_logic.spice
 .include ../cells/meagate.spice
 .include fixture.spice
+.include supply_ideal.spice
 .include search.spice
 * the trim search runs first, so the photon periods meet the trimmed code with the logic acting
 .param tsearch=26n tfirst=187n period=25n twidth=4n
 .param tw4=0.5n tw5=20n tw8=0.5n
 .param t_early=2.2n t_inside=9.2n t_pair=11.75n t_late=11.3n t_after=16n
-* the photon between the arming and off's release follows its own anode's fall
-.param t_armed=100p
+* The photon at the arming instant comes as its own anode falls through V_EX, where the SPAD is first above
+* breakdown, and waits longest for off's release.
+.param v_armed=1.5
 
 * PHOTONS
 .param tp1 = {tfirst + 1*period + t_early}
@@ -35,12 +38,12 @@ Vph_b0 ph_b0 0 PWL(0 0 {tp4} 0 {tp4 + 10p} 1 {tp4 + 1n} 1 {tp4 + 1.01n} 0)
 Vph_b1 ph_b1 0 PWL(0 0 {tp8} 0 {tp8 + 10p} 1 {tp8 + 1n} 1 {tp8 + 1.01n} 0)
 Vph_b2 ph_b2 0 PWL(0 0 {tp9} 0 {tp9 + 10p} 1 {tp9 + 1n} 1 {tp9 + 1.01n} 0)
 Ven_b3 enable_b3 0 PWL(0 0 {tfirst + 2*period + 0.3n} 0 {tfirst + 2*period + 0.31n} 1 {tfirst + 2*period + 5n} 1 {tfirst + 2*period + 5.01n} 0)
-Xph_b3 anode_b3 enable_b3 ph_b3 armed_photon delay={t_armed}
+Xph_b3 anode_b3 enable_b3 ph_b3 armed_photon level={v_armed} delay=1p
 Vph_b4 ph_b4 0 PWL(0 0 {tp11} 0 {tp11 + 10p} 1 {tp11 + 1n} 1 {tp11 + 1.01n} 0)
 Vph_b5 ph_b5 0 0
 Vph_b6 ph_b6 0 PWL(0 0 {tp7} 0 {tp7 + 10p} 1 {tp7 + 1n} 1 {tp7 + 1.01n} 0)
 Ven_b7 enable_b7 0 PWL(0 0 {tfirst + 9*period + 0.3n} 0 {tfirst + 9*period + 0.31n} 1 {tfirst + 9*period + 5n} 1 {tfirst + 9*period + 5.01n} 0)
-Xph_b7 anode_b7 enable_b7 ph_b7 armed_photon delay={t_armed}
+Xph_b7 anode_b7 enable_b7 ph_b7 armed_photon level={v_armed} delay=1p
 
 .control
 set num_threads=1

@@ -65,6 +65,14 @@ def resolve(path, work, replace=None):
     return copy
 
 
+def macro(work, logic):
+    """The resolved macro with its trim logic: cells/trim_logic.spice acting, or benches/trim_forced.spice forced."""
+    top = resolve(ROOT / "cells" / "meagate.spice", work)
+    combined = work / f"meagate.{Path(logic).stem}.spice"
+    combined.write_text(f".include {resolve(ROOT / logic, work)}\n.include {top}\n")
+    return combined
+
+
 def environment(name):
     value = os.environ.get(name)
     if not value:
@@ -237,13 +245,8 @@ def main():
     work = waveform.run_folder().resolve()
     work.mkdir(parents=True, exist_ok=True)
     vdd = waveform.supply()
-    cells = ROOT / "cells"
-    search_top = resolve(cells / "meagate.spice", work)
-    forced_top = work / "meagate.forced.spice"
-    forced_top.write_text(search_top.read_text().replace(
-        f".include {work / 'trim_logic.resolved.spice'}", f".include {ROOT / 'benches/trim_forced.spice'}"))
-    if forced_top.read_text() == search_top.read_text():
-        raise TrimError("the forced trim logic did not replace the search logic")
+    search_top = macro(work, "cells/trim_logic.spice")
+    forced_top = macro(work, "benches/trim_forced.spice")
 
     code, done, (first_code, first_delay, first_early) = run_search(work, search_top, vdd)
     waveform.report("first_delay_ps", first_delay * 1e12)

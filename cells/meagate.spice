@@ -1,5 +1,3 @@
-.include trim_logic.spice
-
 .subckt meagate trig ref ibias cal rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 out code0 code1 code2 code3 code4 cal_done vdd vss
 
 * TRIGGER AND TRIMMED DELAY

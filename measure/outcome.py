@@ -7,6 +7,7 @@ from .waveform import WaveformError, crossings, first_crossing, read, signal
 
 LATEST_NS = 1.0
 SUPPLY_LOWEST = 1.62  # the specification's lowest supply; out is judged once vdd has reached it
+V_EX = 1.5  # the bench SPAD's excess bias: it is armed once its anode falls below this
 PHOTON = re.compile(r"^\s*photon\s+(\w+)\s+([01])\s*$", re.M)
 
 
@@ -68,7 +69,8 @@ def pulses(time, value, vdd, start=0.0):
 
 
 def timing(waves, vdd, photons, prefix=""):
-    """Window and hold-off lengths, photon to re-armed, and anode_a0 armed to off released, in each period.
+    """Window and hold-off lengths, photon to re-armed, and anode_a0 armed (below V_EX) to off released, in each
+    period.
 
     A re-arm that the window's close cuts short, with off still high when the window ends, has no photon-to-re-armed
     time. It is counted in rearm_cut_short instead.
@@ -92,7 +94,7 @@ def timing(waves, vdd, photons, prefix=""):
                 found["rearm_cut_short"] += 1
     anode = signal(waves, "anode_a0")
     for rise, _ in windows:
-        armed = first_crossing(time, anode, 0.5 * vdd, "fall", rise - 1e-9, "anode_a0")
+        armed = first_crossing(time, anode, V_EX, "fall", rise - 1e-9, "anode_a0")
         found["off_delay_ps"].append((first_crossing(time, off, 0.5 * vdd, "fall", armed, "off") - armed) * 1e12)
     return found
 

@@ -89,7 +89,8 @@ def pulse(time, rise, fall, vdd=1.8):
 
 def period(off_fall):
     """One period: trig at 1 ns, a window from 2 to 14 ns, a photon at 4.5 ns closing the group, a hold-off to 12.5 ns,
-    off released at 2.5 ns and again at off_fall, and anode_a0 armed at 2.2 ns."""
+    off released at 2.55 ns and again at off_fall, and anode_a0 falling from 2.15 to 2.25 ns, through V_EX (1.5 V) at
+    2.1667 ns."""
     time = np.linspace(0, 30 * NS, 30001)
     off = 1.8 - pulse(time, 2.5, 4.8) - pulse(time, off_fall, 40)
     return {"time": time, "trig": pulse(time, 1, 5), "window": pulse(time, 2, 14), "holdoff": pulse(time, 4.9, 12.5),
@@ -103,7 +104,7 @@ def test_rearm_is_timed_from_its_photon():
     assert found["rearm_ns"] == pytest.approx([13.05 - 4.5], abs=1e-3)
     assert found["holdoff_ns"] == pytest.approx([7.6], abs=1e-3)
     assert found["window_ns"] == pytest.approx([12.0], abs=1e-3)
-    assert found["off_delay_ps"] == pytest.approx([350.0], abs=1.0)
+    assert found["off_delay_ps"] == pytest.approx([383.3], abs=1.0)
     assert found["rearm_cut_short"] == 0
 
 

@@ -108,8 +108,9 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 - out may pulse once while the supply ramps below 1.62 V. The benches judge out from the moment the supply reaches
   1.62 V and print the earlier pulses as `ramp_outputs`.
 - The code resets to 10000 while rst_n is low. The benches hold rst_n low until 20 ns after the supply has settled,
-  and every whole-circuit bench prints the code it runs at and cal_done. A search takes seven trigger periods after cal
-  rises and ends with cal_done.
+  and every whole-circuit bench prints the code it runs at and cal_done. A search ends with cal_done, which
+  rises at the eighth window end after cal rises: the end that samples cal, the start, five bit trials and the
+  rounding trial. With cal rising inside a window, as in the benches, that is seven trigger periods after cal.
 - The trim search needs the 1.000 ns reference edge on ref. ref may stay low in operation.
 
 ## Known shortfalls

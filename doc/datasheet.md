@@ -37,8 +37,10 @@ standard cells.
 | First trigger after power-up | at least 11 ns after the supply reaches 1.62 V |
 | SPAD excess bias | 1.5 V, any avalanche current from 1 mA peak up |
 
-The trim is done at 27 C. A search takes six trigger periods after cal rises and ends with cal_done. out may pulse
-once while the supply ramps below 1.62 V.
+The trim is done at 27 C. A search ends with cal_done at the eighth window end after cal rises: the end that
+samples cal, the start, five bit trials and the rounding trial. With cal rising inside a window, as in the benches,
+that is seven trigger periods after cal, and with cal rising between a window's end and the next trigger, eight. out
+may pulse once while the supply ramps below 1.62 V.
 
 ## One period
 
