@@ -92,8 +92,8 @@ XMreplica_lower replica vdd replica vss sky130_fd_pr__nfet_01v8 w=6.7 l=2.2 ad=1
 XMreplica_upper replica vss replica vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2.2 ad=1.28 as=1.28 pd=9.38 ps=9.38 $ about 80 fF of channel above Vt
 XMreplica_arbiter vss replica vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half the arbiter's input gates on anode_a0, the slowest anode, since their sources follow it
 Xreplica_sense replica replica_s vdd vss sense
-XMboost replica_boost replica vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.24 pd=3.58 ps=1.8 $ the pixel's boost pair
-XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.24 as=0.44 pd=1.8 ps=3.58
+XMboost replica_boost replica vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.4 pd=5.58 ps=3.8 $ the pixel's boost pair
+XMboost_pre replica_s pre_n replica_boost vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.4 as=0.73 pd=3.8 ps=5.58
 
 * REPLICA LIFT
 * The replica is lifted to vdd as soon as pd_n is high. Its own pull-up takes 3.5 ns at ss_cold, and a trigger
@@ -118,11 +118,11 @@ Xend2 end1 kick_end vdd vss inv wn=6.3 wp=14.7
 * off is released once the replica sense is above 90% of vdd, and rises in one gate at the close, ahead of pd and kick.
 XMsense_high_n sense_high_n replica_s vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XMsense_high_p sense_high_n replica_s vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xsense_ok sense_high_n sense_ok vdd vss inv wn=1.26 wp=3.78
+Xsense_ok sense_high_n sense_ok vdd vss inv wn=1.68 wp=5.04 $ with the wider window and hold-off pair, off falls 18 ps sooner at ss_cold
 XMoff_nsense off sense_ok off_a vss sky130_fd_pr__nfet_01v8 w=14.7 l=0.15 ad=4.26 as=2.13 pd=30 ps=15.1 $ the release, nearest the output
 XMoff_ntrig off_a trig_early vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=0.15 ad=0.91 as=1.83 pd=6.59 ps=13.18
-XMoff_nwindow off_a window off_b vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=1.83 as=1.83 pd=12.9 ps=12.9
-XMoff_nhold off_b hold_n vss vss sky130_fd_pr__nfet_01v8 w=12.6 l=0.15 ad=1.83 as=3.65 pd=12.9 ps=25.78
+XMoff_nwindow off_a window off_b vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 ad=2.44 as=2.44 pd=17.1 ps=17.1 $ the opening's release path once trig_early has fallen
+XMoff_nhold off_b hold_n vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=0.15 ad=2.44 as=4.87 pd=17.1 ps=34.38
 XMoff_psense off sense_ok vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 XMoff_ptrig off trig_early off_c vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=2.19 as=1.1 pd=15.7 ps=7.86 $ the close: 8 tree inputs and 60 fF of row wire
 XMoff_pwindow off_c window vdd vdd sky130_fd_pr__pfet_01v8 w=7.56 l=0.15 ad=1.1 as=2.19 pd=7.86 ps=15.7

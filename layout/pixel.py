@@ -170,15 +170,15 @@ class Pixel:
 # Every device sits against the routing channel, so the stubs to the tracks are short.
 # Side A runs from the axis outward to the left, and side B is its mirror with a and b exchanged.
 CENTRE = [
-    ("p", 1.89, [0.15, 0.15], ["stack", "off", "vdd", "off", "stack"], False),  # XMpoff, two fingers of 1.89
+    ("p", 2.52, [0.15, 0.15], ["stack", "off", "vdd", "off", "stack"], False),  # XMpoff, two fingers of 2.52
     ("n", 0.42, [0.15], ["hit", "off", "vss"], False),  # XMnoff
 ]
 HALF = [
     ("n", 0.42, [0.15, 0.15], ["vss", "s_b", None, "s_a", "hit"], False),  # XMnb_bottom, XMna_top
-    ("p", 2.1, [0.15], ["stack", "s_a", "hit"], False),  # XMpa
+    ("p", 2.94, [0.15], ["stack", "s_a", "hit"], False),  # XMpa
     ("p", 0.42, [0.5], ["s_a", "anode_a", "vdd"], False),  # sense pfet
     ("n", 1.26, [0.15], ["s_a", "anode_a", "vss"], True),  # sense nfet
-    ("p", 1.5, [0.15, 0.15], ["s_a", "pre_n", None, "anode_a", "vdd"], False),  # XMpre_a, XMboost_a
+    ("p", 2.5, [0.15, 0.15], ["s_a", "pre_n", None, "anode_a", "vdd"], False),  # XMpre_a, XMboost_a
     ("p", 1.0, [0.15], ["anode_a", "pug_a", "vdd"], False),  # XMup
     ("n", 2.2, [0.15], ["anode_a", "kick", "vss"], False),  # XMkick
     ("n", 0.42, [2.0], ["anode_a", "pd", "vss"], False),  # XMkeep

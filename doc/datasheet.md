@@ -124,4 +124,4 @@ eight times the bias, with ref idle, and compares all 32 codes with the transist
 
 ![Pixel layout](pixel_layout.png)
 
-The pixel is 43.1 by 13.5 um, its two drivers and senses mirrored about the AOI21 on its axis.
+The pixel is 43.1 by 14.3 um, its two drivers and senses mirrored about the AOI21 on its axis.

@@ -361,6 +361,34 @@ The notes below belong to the first-cut sequencer.
   CPU time, and the run shared the machine with a 40-sample pixel_mc run and a top_typ run. top was rerun alone at
   both corners, and the record shows both runs.
 
+## Photon at the arming instant
+
+- **A photon at its anode's V_EX crossing came out 1.096 ns later at ss_cold.** A SPAD is armed once its anode falls
+  below V_EX (1.5 V), 7% into the fall at 1.62 V and about 165 ps before anode_a0's 50% point, while the benches'
+  armed photon sat 100 ps after 50%. With the photon moved to the crossing (`signoff sim signoff/meagate.toml top`
+  on 3dbd83b), top at ss_cold gave one error: off fell 624 ps after the photon, hit rose 218 ps
+  after off and the tree took 254 ps more. off_delay from the crossing was 634, 418 and 320 ps at ss_cold, tt and
+  ff_hot, and the re-arm after that photon took 9.54 ns at ss_cold.
+- **Four changes were tried one at a time at ss_cold** on a copy of the edge deck with the photon at b3's crossing,
+  on the extracted pixel: the kick pull-down from 2.2 to 3.0 um cut the latency by 45 ps, the sense boost pair from
+  1.5 to 2.5 um by 64 ps (its s reaches 90% 80 ps sooner, and the replica's copy releases off sooner), the tree's
+  detection-edge devices 1.67 times wider by 32 ps, and the AOI21's pull-up (XMpoff 3.78 to 5.04 um, XMpa and XMpb
+  2.1 to 2.94 um) by 36 ps. Boost, tree and AOI21 together gave 957 ps, all four 897 ps. A wider off pull-down on the
+  window and hold-off side, which carries the release once trig_early has fallen, with a larger sense_ok inverter,
+  took 18 ps more (939 ps).
+- **The kick pull-down was left at 2.2 um.** It moves the opening's fixed part, and with it the trim reach and the
+  model's parameters, for 45 ps that the other changes give without them. Boost, AOI21, tree and off pull-down are
+  in. off's margin over the slowest sense in edge went to 47, 60 and 47 ps at tt, ss_cold and ff_hot (44.5 and 43 ps
+  before at tt and ff_hot). At ff_hot the anodes are still finishing their fall under kick when off is released,
+  86 mV above ground against 49 mV before, and reach ground 50 to 100 ps later; this is not the keeper's slow tail
+  that the plan's 50 mV is about.
+- **top at the three corners after the change:** no error; the photon at the crossing comes out in 621, 935 and
+  498 ps at tt, ss_cold and ff_hot, a photon inside the window in 407, 534 and 338 ps; off_delay from the crossing is
+  370, 558 and 284 ps; photon to re-armed at most 9.31 ns. off_delay's own limit is derived again from the 1 ns
+  allowed: off to out is 390 ps at ss_cold and anode_a0 crosses about 10 ps after the other anodes, so off may
+  follow a0's crossing by at most 600 ps. The pixel grows to 43.1 by 14.3 um and passes `signoff run
+  signoff/pixel.toml` (DRC, LVS, pixel_edge 218.6 ps at ss_cold).
+
 ## Simulation time
 
 - **Every deck's `tran` step also set its largest internal step (5 to 10 ps), and CI took 4,409 s.** Each transient
