@@ -23,4 +23,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata detect.txt v(trig) v(out) v(xdut.off) v(anode_a0) v(xdut.xpixel0.s_a) v(ph_weak) v(code0) v(code1) v(code2) v(code3) v(code4) v(cal_done)
 .endc
+.include cpu_time.spice
 .end

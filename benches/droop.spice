@@ -28,4 +28,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata droop.txt v(trig) v(xdut.off) v(xdut.pre_n) v(xdut.xpixel0.xdriver_a_pug) v(xdut.xpixel0.xdriver_b_pug) v(xdut.xpixel1.xdriver_a_pug) v(xdut.xpixel1.xdriver_b_pug) v(xdut.xpixel2.xdriver_a_pug) v(xdut.xpixel2.xdriver_b_pug) v(xdut.xpixel3.xdriver_a_pug) v(xdut.xpixel3.xdriver_b_pug) v(xdut.xpixel4.xdriver_a_pug) v(xdut.xpixel4.xdriver_b_pug) v(xdut.xpixel5.xdriver_a_pug) v(xdut.xpixel5.xdriver_b_pug) v(xdut.xpixel6.xdriver_a_pug) v(xdut.xpixel6.xdriver_b_pug) v(xdut.xpixel7.xdriver_a_pug) v(xdut.xpixel7.xdriver_b_pug)
 .endc
+.include cpu_time.spice
 .end

@@ -69,6 +69,8 @@ def main():
     for line in lines:
         if "$finish called" not in line:
             print(line)
+    times = os.times()
+    print(f"cpu_seconds = {times.user + times.system + times.children_user + times.children_system:.1f}")
 
 
 if __name__ == "__main__":

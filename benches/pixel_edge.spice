@@ -48,4 +48,5 @@ if fall_b_ps > fall_a_ps
 end
 print fall_ps fall_a_ps fall_b_ps
 .endc
+.include cpu_time.spice
 .end

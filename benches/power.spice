@@ -30,4 +30,5 @@ meas tran average_power avg supply_power from=41n to=116n
 let power_mw = average_power * 1000
 print power_mw
 .endc
+.include cpu_time.spice
 .end

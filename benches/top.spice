@@ -65,4 +65,5 @@ echo photon a7 1
 echo photon b6 1
 echo photon a2 0
 .endc
+.include cpu_time.spice
 .end

@@ -68,4 +68,5 @@ echo photon b4 1
 echo photon a0 1
 echo photon b7 1
 .endc
+.include cpu_time.spice
 .end

@@ -1,5 +1,7 @@
-"""Pastes a signoff run's results table and its minutes per bench into README.md:
-python3 doc/results.py RUN_FOLDER 'words naming the run' 'words naming CI's wall time'"""
+"""Pastes a signoff run's results table and the CPU minutes per bench into README.md:
+python3 doc/results.py 'words naming the run' 'words naming CI's wall and CPU time' RESULTS_FOLDER [FOLDER ...]
+
+The results table comes from the first folder, and the CPU minutes from every folder given."""
 
 import re
 import sys
@@ -20,13 +22,15 @@ def paste(text, markers, block):
     return re.sub(re.escape(start) + ".*?" + re.escape(end), lambda _: f"{start}\n{block}\n{end}", text, flags=re.S)
 
 
-def main(folder, named, wall):
-    spec = Path(folder) / "spec"
+def main(named, wall, *folders):
+    spec = Path(folders[0]) / "spec"
     readme = ROOT / "README.md"
     text = paste(readme.read_text(), RESULTS, f"{named}\n\n{(spec / 'table.md').read_text().strip()}")
-    text = paste(text, MINUTES, f"{wall}\n\n{minutes_table(spec)}")
+    text = paste(text, MINUTES, f"{wall}\n\n{minutes_table(folders)}")
     readme.write_text(text)
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    if len(sys.argv) < 4:
+        sys.exit(__doc__)
+    main(*sys.argv[1:])

@@ -1,6 +1,5 @@
 import os
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -125,5 +124,5 @@ print(f"violations = {route_drc + klayout_drc + antenna_nets}")
 print(f"setup_slack_ns = {setup:.3f}")
 print(f"hold_slack_ns = {hold:.3f}")
 print(f"flow_minutes = {flow_minutes:.1f}")
-children = resource.getrusage(resource.RUSAGE_CHILDREN)
-print(f"cpu_minutes = {(children.ru_utime + children.ru_stime) / 60:.1f}")
+times = os.times()
+print(f"cpu_seconds = {times.user + times.system + times.children_user + times.children_system:.1f}")
