@@ -42,6 +42,23 @@ samples cal, the start, five bit trials and the rounding trial. With cal rising 
 that is seven trigger periods after cal, and with cal rising between a window's end and the next trigger, eight. out
 may pulse once while the supply ramps below 1.62 V.
 
+## Supply
+
+The macro carries no decoupling of its own. Its edge was checked with each rail behind 1 nH and 0.2 ohm of bond wire
+and 50 pF of the chip's decoupling on the die side, with the SPAD cathodes decoupled to the package (the edge_supply
+bench, `signoff sim signoff/meagate.toml edge_supply` on 1410f48):
+
+| Corner | Edge, 20 to 80% | vdd - vss bounce | vss against the package | Peak supply current of the macro | off's margin over the senses |
+|---|---|---|---|---|---|
+| tt | 231 ps | 93 mV | 233 mV | 5.4 mA | 22 ps |
+| ss_cold | 259 ps | 61 mV | 119 mV | 4.1 mA | 51 ps |
+| ff_hot | 201 ps | 117 mV | 330 mV | 7.3 mA | 9 ps |
+
+The edge is 16 to 26 ps slower than on ideal rails. Most of the bounce is the anodes' discharge, which returns from
+the SPAD cathodes through vss and its bond wire, so a decoupling capacitor across the macro's rails would not take it.
+The chip should decouple the SPAD cathode supply to the macro's vss on the die. off's margin over the slowest sense
+narrows to 9 ps at ff_hot behind the bond wires.
+
 ## One period
 
 Idle. The pull-ups hold every anode at vdd, above the excess bias, so the SPADs are below breakdown. rel fell at the

@@ -389,6 +389,20 @@ The notes below belong to the first-cut sequencer.
   follow a0's crossing by at most 600 ps. The pixel grows to 43.1 by 14.3 um and passes `signoff run
   signoff/pixel.toml` (DRC, LVS, pixel_edge 218.6 ps at ss_cold).
 
+## Supply and co-simulation
+
+- **The co-simulated trim logic stops ngspice when the supply rings.** The edge deck with its rails behind 1 nH bond
+  wires and the logic co-simulated in Icarus stopped at 0.375 ns at tt with "time reversal (3.75e-10 ->
+  3.596e-10) in Icarus Shim VPI" (`signoff sim` of a copy of edge_supply with cells/trim_logic.spice, on 1410f48).
+  The shim cannot take back a digital event once the analog solver rejects its step. Only top, top_typ and the trim
+  search co-simulate the logic, and the other whole-circuit benches hold code 10000 on the same standard cells
+  (benches/fixed_code.spice). Their supply ramps stay as they were, with the reset sample at 50 mV.
+- **Behind bond wires the edge slows by 16 to 26 ps and off's margin over the senses narrows** (edge_supply at the
+  three corners on 1410f48: 231, 259 and 201 ps; margin 22, 51 and 9 ps at tt, ss_cold and ff_hot). Most of the
+  bounce is the anodes' discharge returning from the SPAD cathodes through vss (119 to 330 mV against the package),
+  which a capacitor across the macro's rails would not take, so the macro gets no decoupling of its own and the
+  datasheet asks for the cathode supply to be decoupled to vss on the die.
+
 ## Simulation time
 
 - **Every deck's `tran` step also set its largest internal step (5 to 10 ps), and CI took 4,409 s.** Each transient
