@@ -6,6 +6,9 @@ meagate gate-on anode edge, one window
 .include supply_ideal.spice
 .include idle.spice
 .include dark.spice
+* No avalanche fires here, so the trapezoidal rule serves: at tt it took 15% less CPU than gear, and no figure moved
+* by more than 0.8 ps at the three corners.
+.option method=trap
 .param tfirst=16n period=25n twidth=4n
 
 .control
