@@ -6,6 +6,9 @@ meagate supply power at 40 MHz with no detections
 .include supply_ideal.spice
 .include idle.spice
 .include dark.spice
+* No avalanche fires here. On the trapezoidal rule the run took 6% less CPU at tt than on gear, and the power
+* moved by 0.05%.
+.option method=trap
 .param tfirst=16n period=25n twidth=4n
 
 .control
