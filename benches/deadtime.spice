@@ -1,4 +1,4 @@
-* meagate dead time: openings at codes 31 and 0 with short and long triggers, hold-off close, re-arm, close, short re-arms
+* meagate dead time: openings at codes 31 and 0 with short and long triggers, hold-off close, re-arm, close
 .include ../cells/trigger.spice
 .include ../cells/delay_line.spice
 .param mc_mm_switch=1
@@ -26,33 +26,16 @@ Rcode code_pin code 50
 * end of the hold-off and falls 200 ps after it, as the hold-off's early trip does.
 * The other three windows last 4 ns, to save simulated time. Every opening is over 2 ns after the window's set at
 * every corner, and nothing is read in the rest of an idle window.
-* From 58 ns the hold-off ends 1 ns, 500, 200, 100 and 50 ps before the window, one re-arm every 5 ns.
 Vwindow window_pin 0 PWL(0 {vdd} 0.5n {vdd} 0.6n 0
 + 4.5n 0 4.6n {vdd} 16.5n {vdd} 16.6n 0
 + 22.5n 0 22.6n {vdd} 26.5n {vdd} 26.6n 0
 + 36.5n 0 36.6n {vdd} 40.5n {vdd} 40.6n 0
-+ 46.5n 0 46.6n {vdd} 50.5n {vdd} 50.6n 0
-+ 58.5n 0 58.6n {vdd} 61n {vdd} 61.1n 0
-+ 63.5n 0 63.6n {vdd} 65.5n {vdd} 65.6n 0
-+ 68.5n 0 68.6n {vdd} 70.2n {vdd} 70.3n 0
-+ 73.5n 0 73.6n {vdd} 75.1n {vdd} 75.2n 0
-+ 78.5n 0 78.6n {vdd} 80.05n {vdd} 80.15n 0)
++ 46.5n 0 46.6n {vdd} 50.5n {vdd} 50.6n 0)
 Rwindow window_pin window 50
 Vholdoff holdoff_pin 0 PWL(0 {vdd} 0.8n {vdd} 0.9n 0
-+ 6n 0 6.1n {vdd} 13.4n {vdd} 13.5n 0
-+ 58n 0 58.1n {vdd} 60n {vdd} 60.1n 0
-+ 63n 0 63.1n {vdd} 65n {vdd} 65.1n 0
-+ 68n 0 68.1n {vdd} 70n {vdd} 70.1n 0
-+ 73n 0 73.1n {vdd} 75n {vdd} 75.1n 0
-+ 78n 0 78.1n {vdd} 80n {vdd} 80.1n 0)
++ 6n 0 6.1n {vdd} 13.4n {vdd} 13.5n 0)
 Rholdoff holdoff_pin holdoff 50
-Vprearm prearm_pin 0 PWL(0 0
-+ 12.4n 0 12.5n {vdd} 13.6n {vdd} 13.7n 0
-+ 59n 0 59.1n {vdd} 60.2n {vdd} 60.3n 0
-+ 64n 0 64.1n {vdd} 65.2n {vdd} 65.3n 0
-+ 69n 0 69.1n {vdd} 70.2n {vdd} 70.3n 0
-+ 74n 0 74.1n {vdd} 75.2n {vdd} 75.3n 0
-+ 79n 0 79.1n {vdd} 80.2n {vdd} 80.3n 0)
+Vprearm prearm_pin 0 PWL(0 0 12.4n 0 12.5n {vdd} 13.6n {vdd} 13.7n 0)
 Rprearm prearm_pin prearm 50
 
 * OPENING PATH, SEQUENCER AND ROW
@@ -111,7 +94,7 @@ Chit7 hit7 0 5f
 
 .control
 set num_threads=1
-save v(holdoff) v(kick) v(pd) v(pre_n) v(rel) v(off)
+save v(holdoff) v(kick) v(pd) v(off)
 + v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
 + v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
 + v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)
@@ -120,10 +103,10 @@ save v(holdoff) v(kick) v(pd) v(pre_n) v(rel) v(off)
 + v(anode_a4) v(anode_b4) v(anode_a5) v(anode_b5) v(anode_a6) v(anode_b6) v(anode_a7) v(anode_b7)
 + v(xpixel0.s_a) v(xpixel0.s_b) v(xpixel1.s_a) v(xpixel1.s_b) v(xpixel2.s_a) v(xpixel2.s_b) v(xpixel3.s_a) v(xpixel3.s_b)
 + v(xpixel4.s_a) v(xpixel4.s_b) v(xpixel5.s_a) v(xpixel5.s_b) v(xpixel6.s_a) v(xpixel6.s_b) v(xpixel7.s_a) v(xpixel7.s_b)
-tran 10p 83n 0 50p
+tran 10p 54n 0 50p
 set wr_singlescale
 set wr_vecnames
-wrdata deadtime.txt v(holdoff) v(kick) v(pd) v(pre_n) v(rel) v(off)
+wrdata deadtime.txt v(holdoff) v(kick) v(pd) v(off)
 + v(xpixel0.xdriver_a_pug) v(xpixel0.xdriver_b_pug) v(xpixel1.xdriver_a_pug) v(xpixel1.xdriver_b_pug)
 + v(xpixel2.xdriver_a_pug) v(xpixel2.xdriver_b_pug) v(xpixel3.xdriver_a_pug) v(xpixel3.xdriver_b_pug)
 + v(xpixel4.xdriver_a_pug) v(xpixel4.xdriver_b_pug) v(xpixel5.xdriver_a_pug) v(xpixel5.xdriver_b_pug)

@@ -9,22 +9,7 @@ meagate one pixel under mismatch, a photon in the window and one after the hold-
 .param tp2 = {tfirst + 0*period + t_inside}
 .param tp3 = {tfirst + 0*period + t_pair}
 Vph_a0 ph_a0 0 PWL(0 0 {tp1} 0 {tp1 + 10p} 1 {tp1 + 1n} 1 {tp1 + 1.01n} 0 {tp3} 0 {tp3 + 10p} 1 {tp3 + 1n} 1 {tp3 + 1.01n} 0)
-Vph_a1 ph_a1 0 0
-Vph_a2 ph_a2 0 0
-Vph_a3 ph_a3 0 0
-Vph_a4 ph_a4 0 0
-Vph_a5 ph_a5 0 0
-Vph_a6 ph_a6 0 0
-Vph_a7 ph_a7 0 0
 Vph_b0 ph_b0 0 PWL(0 0 {tp2} 0 {tp2 + 10p} 1 {tp2 + 1n} 1 {tp2 + 1.01n} 0)
-Vph_b1 ph_b1 0 0
-Vph_b2 ph_b2 0 0
-Vph_b3 ph_b3 0 0
-Vph_b4 ph_b4 0 0
-Vph_b5 ph_b5 0 0
-Vph_b6 ph_b6 0 0
-Vph_b7 ph_b7 0 0
-
 
 * SUPPLY, TRIGGER AND BIAS
 Vdd vdd 0 PWL(0 0 5n {vdd})
@@ -46,35 +31,30 @@ Crel rel 0 8f
 Coff off 0 8f
 Ctrig_early trig_early 0 15f
 
-* GROUP OF EIGHT AND TREE
+* SEVEN IDLE PIXELS
+* Row pins of one extracted pixel with 150 fF anodes, each charged in turn at ss_cold in the order of an opening
+* and a close, mean of both edges: kick 13.5 fF, pd 20.8, pre_n 15.6, rel 10.2 and off 12.7 (1 to 4% more at tt,
+* 2 to 8% more at ff_hot). The couplings between row nets (kick-pd 4.08 fF, pd-rel 4.02, off-rel 1.71, off-pre_n
+* 0.18) stay between the nets, since those nets switch at different times, and the rest of each load goes to ground.
+Cidle_kick kick 0 65.8f
+Cidle_pd pd 0 88.6f
+Cidle_pre_n pre_n 0 108f
+Cidle_rel rel 0 31.6f
+Cidle_off off 0 75.7f
+Cidle_kick_pd kick pd 28.6f
+Cidle_pd_rel pd rel 28.2f
+Cidle_off_rel off rel 12f
+Cidle_off_pre_n off pre_n 1.3f
+
+* PIXEL 0 AND TREE
+* An idle pixel holds its tree input low.
 Xpixel0 anode_a0 anode_b0 kick pd pre_n rel off hit0 vdd 0 pixel
-Xpixel1 anode_a1 anode_b1 kick pd pre_n rel off hit1 vdd 0 pixel
-Xpixel2 anode_a2 anode_b2 kick pd pre_n rel off hit2 vdd 0 pixel
-Xpixel3 anode_a3 anode_b3 kick pd pre_n rel off hit3 vdd 0 pixel
-Xpixel4 anode_a4 anode_b4 kick pd pre_n rel off hit4 vdd 0 pixel
-Xpixel5 anode_a5 anode_b5 kick pd pre_n rel off hit5 vdd 0 pixel
-Xpixel6 anode_a6 anode_b6 kick pd pre_n rel off hit6 vdd 0 pixel
-Xpixel7 anode_a7 anode_b7 kick pd pre_n rel off hit7 vdd 0 pixel
-Xtree hit0 hit1 hit2 hit3 hit4 hit5 hit6 hit7 out vdd 0 tree
+Xtree hit0 0 0 0 0 0 0 0 out vdd 0 tree
 Cout out 0 50f
 
 * SPADS
 Xspad_a0 anode_a0 ph_a0 spad
-Xspad_a1 anode_a1 ph_a1 spad
-Xspad_a2 anode_a2 ph_a2 spad
-Xspad_a3 anode_a3 ph_a3 spad
-Xspad_a4 anode_a4 ph_a4 spad
-Xspad_a5 anode_a5 ph_a5 spad
-Xspad_a6 anode_a6 ph_a6 spad
-Xspad_a7 anode_a7 ph_a7 spad
 Xspad_b0 anode_b0 ph_b0 spad
-Xspad_b1 anode_b1 ph_b1 spad
-Xspad_b2 anode_b2 ph_b2 spad
-Xspad_b3 anode_b3 ph_b3 spad
-Xspad_b4 anode_b4 ph_b4 spad
-Xspad_b5 anode_b5 ph_b5 spad
-Xspad_b6 anode_b6 ph_b6 spad
-Xspad_b7 anode_b7 ph_b7 spad
 
 .control
 set num_threads=1

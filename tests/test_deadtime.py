@@ -85,12 +85,12 @@ def table_text(waves):
     return "\n".join(rows) + "\n"
 
 
-def run_main(folder, monkeypatch):
+def run_main(folder, monkeypatch, post=deadtime.main):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
     out = io.StringIO()
     with redirect_stdout(out):
-        deadtime.main()
+        post()
     return dict(line.split(" = ") for line in out.getvalue().splitlines())
 
 
@@ -153,12 +153,67 @@ def test_longest_overlap_of_precharge_and_release(widths):
     both_on = [crossing(pre_n_edges[i + 1], VDD - 0.3, True) - crossing(pre_n_edges[i], VDD - 0.3, False)
                for i in (2, 4)]
     assert max(both_on) == pytest.approx(150 * PS + 13.3 * PS, abs=0.1 * PS)
-    assert deadtime.longest_overlap(waves, VDD) == pytest.approx(max(both_on), abs=11 * PS)
+    assert deadtime.longest_overlap(waves, VDD) == pytest.approx(max(both_on), abs=0.1 * PS)
+
+
+def test_overlap_between_two_rows_is_found():
+    # rows 50 ps apart: pre_n passes 1.5 V 20 ps after the row at 1 ns, rel passes 0.3 V 8.3 ps after it
+    time = np.array([0.0, 0.5, 0.95, 1.0, 1.05, 1.1, 2.0]) * NS
+    waves = {"time": time, "v(pre_n)": np.array([VDD, 0.0, 0.0, 1.3, 1.8, VDD, VDD]),
+             "v(rel)": np.array([0.0, 0.0, 0.0, 0.0, 1.8, 1.8, 1.8])}
+    assert deadtime.longest_overlap(waves, VDD) == pytest.approx(20 * PS - 50 * PS / 6, abs=0.01 * PS)
 
 
 def test_no_overlap_gives_zero():
     waves = waves_for([pug_edges_with([300 * PS] * 10)] * 16)
     assert deadtime.longest_overlap(waves, VDD) == 0.0
+
+
+# OVERLAP BENCH
+
+def rearm_waves(gaps):
+    """One re-arm every 5 ns: pre_n low for 1 ns, then rel high for 1 ns from gaps[i] after pre_n's release."""
+    pre_n_edges, rel_edges = [], []
+    # centre of rel's edge that puts its 0.3 V crossing gap after pre_n's vdd - 0.3 V crossing
+    lag = crossing(0.0, VDD - deadtime.OFF_LEVEL, True) - crossing(0.0, deadtime.OFF_LEVEL, True)
+    for index, gap in enumerate(gaps):
+        precharge = 1 * NS + 5 * NS * index
+        pre_n_edges += [precharge, precharge + 1 * NS]
+        rel_edges += [precharge + 1 * NS + gap + lag, precharge + 2 * NS + gap + lag]
+    breaks = sorted({m + side * EDGE / 2 for m in pre_n_edges + rel_edges for side in (-1, 1)})
+    time = np.unique(np.round(np.union1d(np.arange(0, END, 5 * PS), breaks), 16))
+
+    def draw(points):
+        return np.interp(time, [p[0] for p in points], [p[1] for p in points])
+
+    return {"time": time, "v(pre_n)": draw(ramp_points(pre_n_edges, 0.0, VDD, start_high=True)),
+            "v(rel)": draw(ramp_points(rel_edges, 0.0, VDD))}
+
+
+@pytest.mark.parametrize("gaps", [[900 * PS, 400 * PS, 60 * PS, 30 * PS, 120 * PS],
+                                  [30 * PS, 120 * PS, 60 * PS, 400 * PS, 900 * PS]])
+def test_shortest_handover_in_either_place(gaps):
+    found = deadtime.handover_gaps(rearm_waves(gaps), VDD)
+    assert found[0] == pytest.approx(30 * PS, abs=0.1 * PS)
+    assert found[1] == pytest.approx(60 * PS, abs=0.1 * PS)
+    # the next precharge starts about 3 ns after rel falls, so its four handovers come last
+    assert len(found) == 9
+    assert found[5] > 1.9 * NS
+
+
+def test_release_before_precharge_ends_is_negative():
+    waves = rearm_waves([900 * PS, 400 * PS, -40 * PS, 30 * PS, 120 * PS])
+    assert deadtime.handover_gaps(waves, VDD)[0] == pytest.approx(-40 * PS, abs=0.1 * PS)
+    assert deadtime.longest_overlap(waves, VDD) == pytest.approx(40 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("gaps, overlap_ps, gap_ps", [([900 * PS, 400 * PS, 60 * PS, 30 * PS, 120 * PS], 0, 30),
+                                                     ([900 * PS, -70 * PS, 60 * PS, -20 * PS, 120 * PS], 70, -70)])
+def test_overlap_report(tmp_path, monkeypatch, gaps, overlap_ps, gap_ps):
+    (tmp_path / deadtime.OVERLAP_FILE).write_text(table_text(rearm_waves(gaps)))
+    figures = run_main(tmp_path, monkeypatch, deadtime.overlap)
+    assert float(figures["overlap_ps"]) == pytest.approx(overlap_ps, abs=0.5)
+    assert float(figures["gap_ps"]) == pytest.approx(gap_ps, abs=0.5)
 
 
 # BAD INPUT
@@ -208,6 +263,35 @@ def test_handover_dip_is_counted(dip, expected):
 def test_missing_file_fails(tmp_path, monkeypatch):
     with pytest.raises(WaveformError):
         run_main(tmp_path, monkeypatch)
+
+
+def test_missing_overlap_file_fails(tmp_path, monkeypatch):
+    (tmp_path / deadtime.FILE).write_text(table_text(rearm_waves([300 * PS] * 5)))
+    with pytest.raises(WaveformError):
+        run_main(tmp_path, monkeypatch, deadtime.overlap)
+
+
+def test_garbled_overlap_file_fails(tmp_path, monkeypatch):
+    (tmp_path / deadtime.OVERLAP_FILE).write_text((CASES / "deadtime_garbled.txt").read_text())
+    with pytest.raises(WaveformError):
+        run_main(tmp_path, monkeypatch, deadtime.overlap)
+
+
+def test_overlap_without_release_fails(tmp_path, monkeypatch):
+    waves = rearm_waves([300 * PS] * 5)
+    del waves["v(rel)"]
+    (tmp_path / deadtime.OVERLAP_FILE).write_text(table_text(waves))
+    with pytest.raises(WaveformError):
+        run_main(tmp_path, monkeypatch, deadtime.overlap)
+
+
+def test_overlap_with_too_few_rearms_fails(tmp_path, monkeypatch):
+    waves = rearm_waves([300 * PS] * 5)
+    for name in ("v(pre_n)", "v(rel)"):
+        waves[name] = np.where(waves["time"] > 13 * NS, waves[name][0], waves[name])
+    (tmp_path / deadtime.OVERLAP_FILE).write_text(table_text(waves))
+    with pytest.raises(WaveformError):
+        run_main(tmp_path, monkeypatch, deadtime.overlap)
 
 
 def test_garbled_file_fails(tmp_path, monkeypatch):
