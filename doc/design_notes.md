@@ -76,6 +76,32 @@ runs of the block named, unless a sign-off run is named.
   scratch deck, of which the delay line's diode accounts for about 0.20 ns, the bias copies about 0.09 ns and the
   monostable's own devices about 0.15 ns. pixel_mc gave photon to re-armed 8.517 to 9.718 ns (sigma 0.253 ns).
 
+- **pixel_mc spent most of its run in seven idle pixels.** It now runs the opening path, the timers, the sequencer,
+  pixel 0 and the tree, with the tree's other inputs held low as idle pixels hold them. The idle pixels' row load is
+  capacitance. We charged each row pin of the extracted pixel in turn in a scratch ngspice deck at ss_cold, in the
+  order of an opening and a close with 150 fF on each anode, and kept the couplings between row nets as capacitors
+  between those nets. One nominal run took 79.8 CPU seconds on the deck of 0b765d4 and 48.7 s on that of 9d6ec0f
+  (`signoff sim signoff/meagate.toml pixel_mc --corner ss_cold --samples 0`, user plus system time of the command,
+  the pixel's extraction included). The first five samples (`--samples 5 -j 1`, both commands side by side) took
+  358.4 and 199.5 s, about 72 and 40 s a sample, so the 40 samples of CI should take about 21 CPU minutes less. An
+  earlier pair of the same runs took 366.4 and 174.6 s, so the machine's load moves these times by about 15%. No
+  figure moved by more than 6.4 ps (rearm_ns) or 2.9 mV, and off_margin_ps is 1.8 to 2.8 ps larger in every sample.
+
+| Figure | Nominal, 0b765d4 | Nominal, 9d6ec0f | Samples 1 to 5, 0b765d4 | Samples 1 to 5, 9d6ec0f | Largest change in a sample |
+|---|---|---|---|---|---|
+| detected | 2 | 2 | 2 | 2 | 0 |
+| errors | 0 | 0 | 0 | 0 | 0 |
+| ramp_outputs | 1 | 1 | 1 | 1 | 0 |
+| latency_ps | 603.64 | 603.57 | 601.08 to 610.34 | 597.93 to 611.23 | -3.15 |
+| hold_minus_trip_mv | 280.43 | 281.51 | 272.86 to 292.09 | 272.88 to 291.11 | -2.89 |
+| rise_ps | 172.68 | 172.59 | 169.31 to 174.86 | 169.46 to 174.87 | +0.27 |
+| off_margin_ps | 82.67 | 85.06 | 62.19 to 108.70 | 65.01 to 110.97 | +2.83 |
+| window_ns | 12.240 | 12.241 | 11.646 to 12.491 | 11.646 to 12.492 | +0.001 |
+| holdoff_ns | 7.289 and 7.430 | 7.289 and 7.429 | 6.830 to 7.532 | 6.830 to 7.531 | +0.001 |
+| rearm_ns | 9.060 | 9.066 | 8.629 to 9.145 | 8.634 to 9.147 | +0.006 |
+| off_delay_ps | 478.72 | 479.22 | 468.28 to 497.59 | 468.52 to 497.96 | +0.37 |
+| rearm_cut_short | 0 | 0 | 0 | 0 | 0 |
+
 ## Sequencer
 
 The notes below up to the next heading belong to the re-armed sequencer (kick ended by the replica, early precharge,
@@ -157,6 +183,57 @@ pre-arm, a one-gate close).
   (the first one after the supply ramp, about 0.1 ns shorter than the others at every corner). Over the 40 samples
   the re-arm still passes 9.5 ns in some samples, and it cannot be brought inside 9.5 ns at 3 sigma while the
   delay line's diode sets 3.4% of the timers' current; off_delay is over 500 ps in one sample, as before this change.
+
+- **deadtime spent a third of its simulated time on the short re-arms.** The re-arms cut short 1 ns to 50 ps after
+  the hold-off (design review R10) moved to a nominal bench of their own, `overlap`, and deadtime now ends at 54 ns,
+  after its last close, and no longer saves pre_n and rel. Sample 1 at tt gave the same figures before and after
+  (`signoff sim signoff/meagate.toml deadtime --corner tt --samples 2 -j 1` on 0b765d4 and on 9d6ec0f), since the
+  short re-arms' own edges gave 373 to 792 ps and never set dead_ps. Run side by side, the two-sample commands took
+  116.9 CPU seconds before and 65.9 s after, about 58 and 33 s a run, so the 90 runs of CI should take 28 to 38 CPU
+  minutes less (an earlier pair, not side by side, took 117.3 and 79.1 s). The overlap bench adds about 60 CPU
+  seconds for its three corners.
+
+| Figure, sample 1 at tt | 0b765d4 | 9d6ec0f |
+|---|---|---|
+| dead_ps | 106.801 | 106.801 |
+| open_31_short_ps | 106.801 | 106.801 |
+| holdoff_close_ps | 380.528 | 380.528 |
+| rearm_ps | 791.525 | 791.525 |
+| close_ps | 383.337 | 383.337 |
+| open_0_long_ps | 619.318 | 619.318 |
+| close_0_long_ps | 382.512 | 382.512 |
+| open_0_short_ps | 659.834 | 659.834 |
+| close_0_short_ps | 382.518 | 382.518 |
+| open_31_long_ps | 108.31 | 108.31 |
+| close_31_long_ps | 383.485 | 383.485 |
+| off_after_anode_ps | 323.785 | 323.785 |
+| off_after_sense_ps | 53.663 | 53.663 |
+| rearm_latency_ps | 351.594 | 351.594 |
+| handover_dips | 0 | 0 |
+| overlap_ps | 0 | moved to overlap |
+
+- **Precharge and release are on together for 6.5 ps at ff_hot.** The overlap bench (the sequencer and eight extracted
+  pixels, nominal devices) gives the figures below (`signoff sim signoff/meagate.toml overlap --corner
+  tt,ss_cold,ff_hot -j 1` on 9d6ec0f). gap_ps is the least time from one group turning off to the other turning on.
+  The old deadtime deck, run at nominal devices from a scratch copy of 0b765d4 without its mc_mm_switch line, gives
+  the same gaps within 1.2 ps but printed overlap_ps = 0 at ff_hot. It looked for table rows with both groups on,
+  and at ff_hot rel passes 0.3 V between two rows of the table, 7 ps before pre_n passes vdd - 0.3 V. overlap_ps is
+  now taken between interpolated crossings. In the re-arms cut short 100 and 50 ps after the hold-off, the window's
+  end releases pre_n, pre_high trips when pre_n is at 1.44 V, and rel passes 0.3 V when pre_n is at 1.666 V, 14 mV
+  short of vdd - 0.3 V. The overlap row therefore fails at ff_hot. This is open, and the fix belongs in the
+  sequencer: pre_high must not trip before pre_n is above vdd - 0.3 V at ff_hot, or rel's rise must wait longer.
+
+| Corner | overlap_ps | gap_ps | gap, old deadtime deck |
+|---|---|---|---|
+| tt | 0 | 43.1 | 41.9 |
+| ss_cold | 0 | 182.5 | 181.9 |
+| ff_hot | 6.47 | -6.5 | -7.2 |
+
+- **Linear row loads in the overlap bench were tried and not taken.** With pixel_mc's idle-pixel capacitors, eight
+  times over, in place of the pixels, pre_n's release came 35 ps later at tt and 20 ps later at ff_hot, gap_ps came
+  out 21.1, 163.7 and -16.7 ps, and overlap_ps was 16.7 ps at ff_hot between crossings (46 ps by the old row-by-row
+  measure, which starts an overlap at the row before it). That run took 15 CPU seconds for the three corners against
+  60 s with the pixels.
 
 The notes below belong to the first-cut sequencer.
 
