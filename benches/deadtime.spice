@@ -116,4 +116,5 @@ wrdata deadtime.txt v(holdoff) v(kick) v(pd) v(off)
 + v(xpixel0.s_a) v(xpixel0.s_b) v(xpixel1.s_a) v(xpixel1.s_b) v(xpixel2.s_a) v(xpixel2.s_b) v(xpixel3.s_a) v(xpixel3.s_b)
 + v(xpixel4.s_a) v(xpixel4.s_b) v(xpixel5.s_a) v(xpixel5.s_b) v(xpixel6.s_a) v(xpixel6.s_b) v(xpixel7.s_a) v(xpixel7.s_b)
 .endc
+.include cpu_time.spice
 .end

@@ -89,4 +89,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata overlap.txt v(pre_n) v(rel)
 .endc
+.include cpu_time.spice
 .end

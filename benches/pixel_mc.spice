@@ -67,4 +67,5 @@ echo photon a0 1
 echo photon b0 0
 echo photon a0 1
 .endc
+.include cpu_time.spice
 .end

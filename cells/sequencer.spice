@@ -69,7 +69,7 @@ Xidle pd kick idle vdd vss nor2 wn=0.42 wp=3.36
 Xidle1 idle idle1 vdd vss inv wn=0.42 wp=0.84 l=0.3 $ dead time at the close
 Xidle2 idle1 idle_late vdd vss inv wn=0.84 wp=0.84 l=0.3
 Xpre_high_n pre_n pre_high_n vdd vss inv wn=0.42 wp=2.52 $ trips high, sees the precharge gates nearly off
-Xpre_high pre_high_n pre_high vdd vss inv
+Xpre_high pre_high_n pre_high vdd vss inv l=0.3 $ slow rise: rel waits until pre_n has lifted the precharge gates clear, 57 ps at ff_hot in a re-arm cut short 50 ps before the window ends
 XMrel_pidle rel_h idle_late vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMrel_ppug rel_h pug_high vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
 XMrel_preq rel_h pre_req_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ blocks rel as soon as a precharge is requested

@@ -438,6 +438,15 @@ The notes below belong to the first-cut sequencer.
   CPU time, and the run shared the machine with a 40-sample pixel_mc run and a top_typ run. top was rerun alone at
   both corners, and the record shows both runs.
 
+## Precharge and release in a re-arm cut short
+
+- **Precharge and release were on together for 6.5 ps at ff_hot** in the re-arms that the window's end cut 100 and
+  50 ps after the hold-off's end (overlap at ff_hot on df848b2). pre_high tripped with pre_n at 1.44 V of 1.98, still
+  inside the precharge pfets' range, and rel rose one gate later. pre_high's inverter now has 0.3 um gates, which
+  holds rel until pre_n is clear: overlap 0 at the three corners, with 57, 126 and 281 ps between one group turning
+  off and the other turning on at ff_hot, tt and ss_cold. A stronger pfet in pre_high_n (8.4 um) gave 37 ps at
+  ff_hot but adds 8 fF to pre_n. Two deadtime samples at ff_hot moved by 2.5 ps at most.
+
 ## Photon at the arming instant
 
 - **A photon at its anode's V_EX crossing came out 1.096 ns later at ss_cold.** A SPAD is armed once its anode falls
