@@ -8,8 +8,10 @@ from .waveform import SIDES, WaveformError, crossings, first_crossing, post, rea
 def photons(waves):
     """(SPAD, time of its photon's edge) in the order the photons arrive."""
     time = signal(waves, "time")
-    found = [(f"{side}{pixel}", first_crossing(time, signal(waves, f"ph_{side}{pixel}"), 0.5, "rise", 0.0, f"ph_{side}{pixel}"))
-             for pixel, side in SIDES]
+    found = []
+    for pixel, side in SIDES:
+        photon = f"ph_{side}{pixel}"
+        found.append((f"{side}{pixel}", first_crossing(time, signal(waves, photon), 0.5, "rise", 0.0, photon)))
     return sorted(found, key=lambda item: item[1])
 
 
@@ -35,6 +37,15 @@ def delays(waves, vdd):
             raise WaveformError(f"out rises {len(outputs)} times after the photon on {name}, not once")
         found[name] = outputs[0] - edge
     return found
+
+
+def delay(waves, photon, vdd):
+    """Photon to out for the SPAD whose photon node is named, such as ph_a0."""
+    found = delays(waves, vdd)
+    name = photon.removeprefix("ph_")
+    if name not in found:
+        raise WaveformError(f"no SPAD {name}")
+    return found[name]
 
 
 def figures(waves, vdd):

@@ -49,6 +49,7 @@ def test_each_spad_has_its_own_delay(tmp_path, slow):
     pixel, side = SIDES[slow]
     assert values[f"delay_{side}{pixel}_ps"] == pytest.approx(462, abs=0.5)
     assert values["delay_b3_ps"] == pytest.approx(450, abs=0.5)
+    assert skew.delay(periods(tmp_path, delays), f"ph_{side}{pixel}", VDD) == pytest.approx(462e-12, abs=0.5e-12)
     assert values["skew_ps"] == pytest.approx(12, abs=0.5)
     assert values["ab_ps"] == pytest.approx(12, abs=0.5)
 

@@ -14,6 +14,50 @@ runs of the block named, unless a sign-off run is named.
 - **SPAD b reported 13 ps after SPAD a.** In a single series stack the inner node is charged only when the lower input
   switches. The AOI21 and the tree gates use two mirrored stacks, so either input sees the same load. The position
   skew of the tree fell from 24 ps to zero with nominal devices.
+- **The skew bench cost about 12.5 CPU minutes a run,** because it ran the whole macro for 16 periods of 20 ns (747 s
+  user time at tt). It now runs the eight pixels, the tree and the arbiter on anode_a0, with copies of the sequencer's
+  output stages on the row nets. Their inputs are PWL edges taken from a whole-circuit run at tt, in one 10 ns period
+  for each SPAD that opens the row, takes the photon 2.1 ns after the anodes' 50% point, as the whole circuit does,
+  and closes as a hold-off does. kick, off's release and the rel pulse are held longer than at tt, so the sequence
+  stays valid at the slow corner. In a copy of the deck that saved the row at ss_cold, every anode was within 8 mV of
+  ground when kick fell, every s passed 90% at least 230 ps before off fell, the held gates of pixels 0 and 7 were
+  below 0.3 V before rel fell, and out was low at every photon. At ff_hot the same margin over the senses was 515 ps.
+  A run takes 2.3 to 2.5 CPU minutes (user plus system time of `signoff sim`) at each corner, and a 20 ps largest step
+  in place of 50 ps moved skew_ps by 0.3 ps and no SPAD's delay by more than 0.9 ps at tt.
+
+  The photon-to-out delays at tt are given below. The whole-circuit figures come from the deck of 0b765d4 and the new
+  ones from e56b589, both run with `signoff sim signoff/meagate.toml skew --corner tt`.
+
+  | SPAD | Whole circuit (ps) | Pixels and tree (ps) |
+  |---|---|---|
+  | a0 | 463.24 | 457.57 |
+  | b0 | 450.94 | 450.55 |
+  | a1 | 451.40 | 450.42 |
+  | b1 | 450.94 | 450.55 |
+  | a2 | 451.08 | 450.42 |
+  | b2 | 450.94 | 450.17 |
+  | a3 | 451.40 | 450.42 |
+  | b3 | 451.56 | 450.17 |
+  | a4 | 451.08 | 450.42 |
+  | b4 | 450.94 | 450.55 |
+  | a5 | 451.08 | 450.42 |
+  | b5 | 451.56 | 450.55 |
+  | a6 | 451.08 | 450.42 |
+  | b6 | 452.14 | 450.55 |
+  | a7 | 452.34 | 450.42 |
+  | b7 | 451.56 | 450.55 |
+  | skew_ps | 12.30 | 7.41 |
+
+  The same command on e56b589 gave skew_ps = 8.54 ps at ss_cold (a0 608.41 ps, the others 599.86 to 600.61 ps) and
+  6.78 ps at ff_hot (a0 378.18 ps, the others 371.40 to 372.54 ps).
+- **a0 comes out 5.7 ps earlier than in the whole circuit, so the row reads 4.9 ps less skew at tt.** The fixture of
+  the whole-circuit benches drives ref high from 1.0 to 5.1 ns after every trigger, across the photon, while the new
+  bench holds ref low, as after a trim. A copy of the e56b589 deck with ref pulsed as the fixture pulses it gave a0
+  462.00 ps and skew_ps = 11.84 ps at tt, so the state of ref accounts for 4.4 ps of the difference. The bench keeps
+  ref low, and a system that keeps pulsing ref while it counts photons should expect the ref-pulsed figure. The other
+  fifteen SPADs come out 0.4 to 1.9 ps earlier than in the whole circuit. We have not isolated the cause. One
+  difference is the anode level at the photon, 9.6 mV in the whole circuit and within 0.5 mV of ground in the new
+  bench, where kick is held until 1.5 ns.
 
 ## Keeper and the drawn pixel
 
