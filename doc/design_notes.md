@@ -441,8 +441,9 @@ The notes below belong to the first-cut sequencer.
 
 ## Whole circuit
 
-- **The detect deck stopped with a time reversal of the co-simulated logic under a 50 ps largest step.** It runs with
-  the print step as its largest step.
+- **The detect deck stopped with a time reversal of the co-simulated logic under a 50 ps largest step.** It ran with
+  the print step as its largest step until the logic left it (benches/fixed_code.spice). At a 50 ps largest step it
+  now takes 46 CPU seconds at tt against 83, and latency_ps moves by 1.6 ps at tt and 1.4 ps at ss_cold.
 
 - **Timestep too small at a SPAD cathode in the second period.** The trapezoidal rule rang on the avalanche source's
   sharp turn-on. Every bench runs with `method=gear`.
