@@ -107,22 +107,22 @@ def simulate(work, name, deck):
 
 
 def simulate_together(work, decks):
-    """Decks that do not depend on each other, one ngspice process each, all at once."""
-    runs = {}
+    """Decks that do not depend on each other, one ngspice process at a time in their given order.
+
+    signoff gives each run one core, so a second process at once would only share it. The first failed deck ends the
+    run, since no figure can be made without it.
+    """
+    outputs = {}
     for name, deck in decks.items():
         (work / f"{name}.spice").write_text(deck)
         with open(work / f"{name}.log", "w") as log:
-            runs[name] = subprocess.Popen(["ngspice", "-b", f"{name}.spice"], cwd=work, stdout=log,
-                                          stderr=subprocess.STDOUT)
-    for run in runs.values():
-        run.wait()
-    outputs = {}
-    for name, run in runs.items():
+            returncode = subprocess.run(["ngspice", "-b", f"{name}.spice"], cwd=work, stdout=log,
+                                        stderr=subprocess.STDOUT).returncode
         outputs[name] = (work / f"{name}.log").read_text()
         errors = [line for line in outputs[name].splitlines()
                   if re.search(r"\berror\b", line, re.IGNORECASE) and "Eta0" not in line]
-        if run.returncode != 0 or errors:
-            raise TrimError(f"{name}: ngspice failed: {(errors or ['exit ' + str(run.returncode)])[0]}")
+        if returncode != 0 or errors:
+            raise TrimError(f"{name}: ngspice failed: {(errors or ['exit ' + str(returncode)])[0]}")
     return outputs
 
 
