@@ -16,7 +16,7 @@ from measure import waveform  # noqa: E402
 import trim  # noqa: E402
 
 CODES = 32
-N_BASE = 11  # base units of the delay line, always on
+N_BASE = trim.BASE_UNITS
 UNTRIMMED = 16
 
 # BLOCK DECK TIMING
@@ -28,8 +28,7 @@ IBIAS_FLOOR = 80e-6
 
 # SWEEP DECK TIMING
 SWEEP_FIRST = 6e-9
-SWEEP_PERIOD = 20e-9
-SWEEP_PARTS = 2  # transients run side by side, each after one unmeasured period, to halve the bench's wall time
+SWEEP_PARTS = 2  # transients, one after another
 
 MODEL_RESOLUTION = 1.5e-3  # ns, the driver's timed delay against the model's own figure at a 1 ps precision
 
@@ -50,6 +49,10 @@ def forced_top(work):
     if forced.read_text() == top.read_text():
         raise ModelError("the forced trim logic did not replace the search logic")
     return forced
+
+
+def opening_path(work):
+    return trim.resolve(ROOT / "benches" / "opening_path.spice", work)
 
 
 # BLOCK SIMULATIONS
@@ -73,7 +76,8 @@ def opening(time, waves, start, vdd):
 
 def block_deck(top, vdd, temperature):
     deck = trim.fill("model_blocks.spice", top, temperature, {"ibias_floor": f"{IBIAS_FLOOR:g}"})
-    return deck.replace("@FORCED@", trim.forced_sources(BLOCKS_CODES, vdd, BLOCKS_FIRST, BLOCKS_PERIOD))
+    starts = trim.uniform_starts(len(BLOCKS_CODES), BLOCKS_FIRST, BLOCKS_PERIOD)
+    return deck.replace("@FORCED@", trim.forced_sources(BLOCKS_CODES, vdd, starts))
 
 
 def block_parameters(work, vdd):
@@ -104,6 +108,14 @@ def block_parameters(work, vdd):
         "t_floor_ns": floor * 1e9,
         "i_unit_floor_ua": floor_unit * 1e6,
     }
+
+
+def block_timing(work, vdd):
+    """The timers' timing against the opening at the block deck's two timed codes, for the sweep's window."""
+    waves = waveform.read(work / "blocks.txt")
+    starts = trim.uniform_starts(len(BLOCKS_CODES), BLOCKS_FIRST, BLOCKS_PERIOD)
+    return trim.whole_timing(waves, vdd, [starts[index] for index in BLOCKS_TIMED],
+                             [BLOCKS_CODES[index] for index in BLOCKS_TIMED])
 
 
 # MODEL
@@ -143,12 +155,12 @@ def sweep_parts():
     return [[(first - 1) % CODES] + list(range(first, min(first + size, CODES))) for first in range(0, CODES, size)]
 
 
-def sweep_deck(top, vdd, temperature, codes, name):
-    stop = SWEEP_FIRST + len(codes) * SWEEP_PERIOD
-    deck = trim.fill("model_codes.spice", top, temperature)
-    deck = deck.replace("@FORCED@", trim.forced_sources(codes, vdd, SWEEP_FIRST, SWEEP_PERIOD)).replace("@STOP@", f"{stop * 1e9:.0f}n")
-    deck = deck.replace("@WAVES@", f"{name}.txt")
-    if "@" in deck.replace("@m.", ""):
+def sweep_deck(path, vdd, temperature, timing, codes, name):
+    starts = trim.schedule(codes, SWEEP_FIRST)
+    deck = trim.fill("model_codes.spice", path, temperature)
+    deck = deck.replace("@SOURCES@", trim.path_sources(codes, starts, timing, vdd))
+    deck = deck.replace("@STOP@", f"{(starts[-1] + trim.TAIL) * 1e9:.0f}n").replace("@WAVES@", f"{name}.txt")
+    if "@" in deck:
         raise ModelError("model_codes.spice has a placeholder left")
     return deck
 
@@ -157,9 +169,8 @@ def transistor_delays(work, vdd):
     delays = {}
     for number, codes in enumerate(sweep_parts()):
         waves = waveform.read(work / f"codes{number}.txt")
-        starts = [SWEEP_FIRST + n * SWEEP_PERIOD for n in range(len(codes))]
         measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"),
-                                       waveform.signal(waves, "anode_a0"), vdd, starts)
+                                       waveform.signal(waves, "anode_a0"), vdd, trim.schedule(codes, SWEEP_FIRST))
         delays.update(zip(codes[1:], measured[1:]))
     if sorted(delays) != list(range(CODES)):
         raise ModelError(f"the sweep measured {len(delays)} of the {CODES} codes")
@@ -241,12 +252,7 @@ def main():
     temperature = trim.environment("SIGNOFF_TEMP")
     top = forced_top(work)
 
-    decks = {"blocks": block_deck(top, vdd, temperature)}
-    if not blocks_only:
-        for number, codes in enumerate(sweep_parts()):
-            decks[f"codes{number}"] = sweep_deck(top, vdd, temperature, codes, f"codes{number}")
-    trim.simulate_together(work, decks)
-
+    trim.simulate(work, "blocks", block_deck(top, vdd, temperature))
     parameters = block_parameters(work, vdd)
     for name, value in parameters.items():
         waveform.report(name, value)
@@ -254,6 +260,13 @@ def main():
     waveform.report("model_untrimmed_ps", model[UNTRIMMED] * 1e12)
     if blocks_only:
         return
+
+    timing = block_timing(work, vdd)
+    waveform.report("open_to_window_ps", timing["window_set"] * 1e12)
+    waveform.report("window_ns", timing["window"] * 1e9)
+    path = opening_path(work)
+    trim.simulate_together(work, {f"codes{number}": sweep_deck(path, vdd, temperature, timing, codes, f"codes{number}")
+                                  for number, codes in enumerate(sweep_parts())})
 
     measured = transistor_delays(work, vdd)
     worst = max(range(CODES), key=lambda code: abs(model[code] - measured[code]))

@@ -58,10 +58,10 @@ Cout out 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(trig) v(xdut.trig_early) v(xdut.open) v(anode_a0) @m.xdut.xdelay.xmbase0.msky130_fd_pr__nfet_01v8[id]
+save v(trig) v(xdut.trig_early) v(xdut.open) v(xdut.window) v(anode_a0) @m.xdut.xdelay.xmbase0.msky130_fd_pr__nfet_01v8[id]
 * The starved ramp needs 20 ps steps. At 100 ps, the opening at ff_hot came out up to 25 ps early,
 * unevenly from code to code.
 tran 10p 104n 0 20p
-wrdata blocks.txt v(trig) v(xdut.trig_early) v(xdut.open) v(anode_a0) @m.xdut.xdelay.xmbase0.msky130_fd_pr__nfet_01v8[id]
+wrdata blocks.txt v(trig) v(xdut.trig_early) v(xdut.open) v(xdut.window) v(anode_a0) @m.xdut.xdelay.xmbase0.msky130_fd_pr__nfet_01v8[id]
 .endc
 .end

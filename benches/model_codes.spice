@@ -1,28 +1,26 @@
-model code sweep, the 32 codes one trigger each on the whole group
+model code sweep, the 32 codes one trigger each on the opening path
 .include @HEADER@
 .temp 27
 .include @CELLS@
 .include @NETLIST@
 .include @TOP@
 .option method=gear
-.param tfirst=6n period=20n
 
-* FORCED CODE
-* One PWL per code bit, written by benches/model.py. Each code is set 3 ns after the trigger before it, once that
-* opening is over. A code change kicks ibias through the legs' drains, and ibias settles in a few ns: set 5 ns before
-* its trigger, code 0 opened 14 ps early after code 31 at tt. Each transient starts with an unmeasured period at the
-* code before its first, so every code follows the one before it, code 0 after code 31.
-@FORCED@
+* TRIGGER, CODE AND TIMERS
+* Written by benches/model.py for each of the two transients. Each code is set 3 ns after the trigger before it, once
+* that opening is over, and each transient starts with an unmeasured period at the code before its first, so every
+* code follows the one before it, code 0 after code 31. The first measured trigger waits the whole circuit's 20 ns
+* period, since ibias is still settling from the supply ramp and from the large code change: at a 10 ns period code 0
+* opened 14 ps early at tt. The codes after it, one step apart, wait 10 ns. Hold-off and pre-arm idle low, and the
+* window is set after each open as the window timer sets it, from the block deck's own timing.
+@SOURCES@
 
 * SUPPLY AND BIAS
 Vdd vdd 0 PWL(0 0 1n {vdd})
 Ibias vdd ibias 10u
 Vrst rst_n 0 0
-Vcal cal 0 0
 
-* TRIGGER AND REFERENCE
-Vtrig trig_source 0 PULSE(0 {vdd} {tfirst} 100p 100p 4n {period})
-Rtrig trig_source trig 50
+* REFERENCE
 * ref idles low, as in the block simulations
 Vref ref_source 0 0
 Rref ref_source ref 50
@@ -47,9 +45,8 @@ Cspad_b5 anode_b5 cathode 150f
 Cspad_b6 anode_b6 cathode 150f
 Cspad_b7 anode_b7 cathode 150f
 
-* MACRO
-Xdut trig ref ibias cal rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 out code0 code1 code2 code3 code4 cal_done vdd 0 meagate
-Cout out 0 50f
+* OPENING PATH
+Xdut trig ref ibias rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 window holdoff prearm vdd 0 opening_path
 
 .control
 set num_threads=1

@@ -23,10 +23,20 @@ SEARCH_TRIGGERS = 8
 
 # CODE DECK TIMING
 CODES_FIRST = 6e-9
-CODES_PERIOD = 20e-9
 CODE_ORDER = ["dummy", "untrimmed", "longest", "shortest", "below", "above", "settle", "chosen"]
-CODE_CHANGE = 3e-9  # after the trigger before, once its opening is over, so ibias settles for 17 ns
+CODE_CHANGE = 3e-9  # after the trigger before, once its opening is over
 CODE_EDGE = 50e-12
+
+# OPENING PATH DECKS
+WHOLE_PERIOD = 20e-9  # the trigger period of the whole-circuit decks
+SHORT_PERIOD = 10e-9
+SMALL_CHANGE = 2  # codes, a change that ibias recovers from within a short period
+TAIL = 4e-9  # after the last trigger, past its opening at every corner
+BASE_UNITS = 11  # base units of the delay line, always on
+TRIGGER_EDGE = 100e-12
+TRIGGER_WIDTH = 4e-9
+WINDOW_RISE = 41e-12  # tanh time constant, the window buffer's 57 ps from 20 to 80% at tt
+WINDOW_FALL = 32e-12  # its 44 ps from 80 to 20%
 
 # ARBITER DECK
 ANODE_HALF = 1.6e-9  # where trim_arbiter.spice expects the replayed anode's 50% point
@@ -88,18 +98,110 @@ def fill(deck, top, temperature, params=None):
     return text
 
 
-def forced_sources(codes, vdd, first, period):
+def forced_sources(codes, vdd, starts):
     """One PWL per code bit: codes[0] for the first trigger, then each code from CODE_CHANGE after the trigger before."""
     lines = []
     for bit in range(5):
         level = lambda code: vdd * ((code >> bit) & 1)  # noqa: E731
         points = [(0.0, level(codes[0]))]
         for n, code in enumerate(codes[1:], start=1):
-            change = first + (n - 1) * period + CODE_CHANGE
+            change = starts[n - 1] + CODE_CHANGE
             points += [(change, level(codes[n - 1])), (change + CODE_EDGE, level(code))]
         pairs = "\n+ ".join(f"{t:.4e} {v:.4f}" for t, v in points)
         lines.append(f"Vforced{bit} forced{bit} 0 PWL(\n+ {pairs})")
     return "\n".join(lines)
+
+
+def uniform_starts(count, first, period):
+    return [first + n * period for n in range(count)]
+
+
+# OPENING PATH
+def schedule(codes, first):
+    """Trigger starts of an opening-path deck, one code a trigger.
+
+    A code change kicks ibias, and the kick decays over several ns. After the first trigger, whose period also holds
+    the supply's settling, and after any change of more than SMALL_CHANGE codes, the next trigger waits the whole
+    circuit's period, so ibias recovers as far as it does there. A change of one or two codes kicks ibias by a tenth
+    of a mV, which is gone within a short period.
+    """
+    starts = [first]
+    for previous, code in zip(codes, codes[1:]):
+        large = len(starts) == 1 or abs(code - previous) > SMALL_CHANGE
+        starts.append(starts[-1] + (WHOLE_PERIOD if large else SHORT_PERIOD))
+    return starts
+
+
+def whole_timing(waves, vdd, starts, codes, mark=("xdut.open", "rise")):
+    """The window timer's timing against a mark of the opening, from periods of a whole-circuit transient.
+
+    trig_half is trig's 50% point after each start, mark_fixed and mark_charge fit the mark's time after trig as
+    mark_fixed + mark_charge / (BASE_UNITS + code), window_set is the window's set after the mark and window its width.
+    """
+    time = waves["time"]
+    trig, window = waveform.signal(waves, "trig"), waveform.signal(waves, "xdut.window")
+    name, edge = mark
+    halves, marks, sets, widths = [], [], [], []
+    for start in starts:
+        rise = waveform.first_crossing(time, trig, vdd / 2, "rise", start - 1e-9, "trig")
+        moment = waveform.first_crossing(time, waveform.signal(waves, name), vdd / 2, edge, rise, name)
+        set_moment = waveform.first_crossing(time, window, vdd / 2, "rise", moment - 1e-9, "window")
+        close = waveform.first_crossing(time, window, vdd / 2, "fall", set_moment, "window")
+        if abs(set_moment - moment) > 1e-9 or close > rise + WHOLE_PERIOD:
+            raise TrimError(f"the window after the trigger at {start * 1e9:.1f} ns did not follow {name} within its period")
+        halves.append(rise - start)
+        marks.append(moment - rise)
+        sets.append(set_moment - moment)
+        widths.append(close - set_moment)
+    if len(set(codes)) < 2:
+        raise TrimError("the opening is timed at one code only, so its fit against code is unknown")
+    charge, fixed = np.polyfit([1 / (BASE_UNITS + code) for code in codes], marks, 1)
+    return {"trig_half": float(np.mean(halves)), "mark_fixed": float(fixed), "mark_charge": float(charge),
+            "window_set": float(np.mean(sets)), "window": float(np.mean(widths))}
+
+
+def pulses(starts, delay, vdd):
+    """A PWL of the bench's 4 ns pulses with 100 ps edges, each rising delay after a start."""
+    points = [(0.0, 0.0)]
+    for start in starts:
+        rise = start + delay
+        points += [(rise, 0.0), (rise + TRIGGER_EDGE, vdd), (rise + TRIGGER_EDGE + TRIGGER_WIDTH, vdd),
+                   (rise + 2 * TRIGGER_EDGE + TRIGGER_WIDTH, 0.0)]
+    return "\n+ ".join(f"{t:.5e} {v:.4f}" for t, v in points)
+
+
+def path_sources(codes, starts, timing, vdd, reference=None):
+    """trig, the forced code, and the window, hold-off and pre-arm sources of an opening-path deck, and ref rising
+    reference after each trigger's start if it is given.
+
+    Each window is set window_set after the fitted mark of its code, as the window timer sets it. It closes as
+    long before the next trigger as the whole circuit's window does, since at ss_cold the anode is still recovering
+    at the next trigger and an opening moves with its start. The window's width itself does not reach the opening.
+
+    The window's edges are tanh curves, which set no breakpoint. The corners of a PWL edge, 100 ps ahead of the
+    anode's 50% point, cut the solver's step during the anode's fall and put every opening 0.8 ps early at tt.
+    """
+    sources = [f"Vtrig trig_source 0 PWL(\n+ {pulses(starts, 0.0, vdd)})", "Rtrig trig_source trig 50"]
+    if reference is not None:
+        sources += [f"Vref ref_source 0 PWL(\n+ {pulses(starts, reference, vdd)})", "Rref ref_source ref 50"]
+    sources.append(forced_sources(codes, vdd, starts))
+
+    edges, close = [], 0.0
+    for start, following, code in zip(starts, starts[1:] + [starts[-1] + SHORT_PERIOD], codes):
+        moment = start + timing["trig_half"] + timing["mark_fixed"] + timing["mark_charge"] / (BASE_UNITS + code)
+        moment += timing["window_set"]
+        width = timing["window"] - (WHOLE_PERIOD - (following - start))
+        if width < 1e-9:
+            raise TrimError(f"the window after the trigger at {start * 1e9:.1f} ns would last {width * 1e9:.2f} ns")
+        if moment < close + 1e-9:
+            raise TrimError("the window's sets overlap")
+        close = moment + width
+        edges.append(f"tanh((time-{moment:.5e})/{WINDOW_RISE:.3e}) - tanh((time-{close:.5e})/{WINDOW_FALL:.3e})")
+    sources += [f"Bwindow window_source 0 V={{vdd}}/2*(\n+ " + "\n+ + ".join(edges) + ")",
+                "Rwindow window_source window 50",
+                "Vholdoff holdoff_source 0 0", "Rholdoff holdoff_source holdoff 50",
+                "Vprearm prearm_source 0 0", "Rprearm prearm_source prearm 50"]
+    return "\n".join(sources)
 
 
 def simulate(work, name, deck):
@@ -167,9 +269,10 @@ def run_search(work, top, vdd):
     if len(refs) != SEARCH_TRIGGERS:
         raise TrimError(f"search: {len(refs)} ref edges, expected {SEARCH_TRIGGERS}")
 
-    decisions = []
+    decisions, codes = [], []
     for n, (start, delay, ref) in enumerate(zip(starts, delays, refs)):
         code = sum(int(level(time, signal(f"code{k}"), start, vdd, f"code{k}")) << k for k in range(5))
+        codes.append(code)
         early = level(time, signal("xdut.early"), ref + 1e-9, vdd, f"early after ref edge {n}")
         closed = [edge for edge in windows if start < edge < start + SEARCH_PERIOD]
         if not closed:
@@ -181,17 +284,19 @@ def run_search(work, top, vdd):
     end = time[-1]
     done = level(time, signal("cal_done"), end, vdd, "cal_done")
     code = sum(int(level(time, signal(f"code{k}"), end, vdd, f"code{k}")) << k for k in range(5))
-    return code, done, decisions[0]
+    return code, done, decisions[0], whole_timing(waves, vdd, starts, codes, mark=("anode_a0", "fall"))
 
 
-def run_codes(work, top, vdd, code):
+def run_codes(work, path, vdd, code, timing):
+    """The codes of CODE_ORDER on the opening path at the run's temperature, the window timed from the search."""
     codes = {"dummy": 31, "untrimmed": UNTRIMMED, "longest": 0, "shortest": 31, "below": max(code - 1, 0),
              "above": min(code + 1, 31), "settle": code, "chosen": code}
     sequence = [codes[name] for name in CODE_ORDER]
-    deck = fill("trim_codes.spice", top, environment("SIGNOFF_TEMP"))
-    simulate(work, "codes", deck.replace("@FORCED@", forced_sources(sequence, vdd, CODES_FIRST, CODES_PERIOD)))
+    starts = schedule(sequence, CODES_FIRST)
+    deck = fill("trim_codes.spice", path, environment("SIGNOFF_TEMP"))
+    deck = deck.replace("@SOURCES@", path_sources(sequence, starts, timing, vdd, reference=TARGET))
+    simulate(work, "codes", deck.replace("@STOP@", f"{(starts[-1] + TAIL) * 1e9:.0f}n"))
     waves = waveform.read(work / "codes.txt")
-    starts = [CODES_FIRST + n * CODES_PERIOD for n in range(len(CODE_ORDER))]
     delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, starts)
     measured = {name: delay for name, delay in zip(CODE_ORDER, delays) if name not in ("dummy", "settle")}
     return {codes[name]: delay for name, delay in measured.items()}, waves, starts[CODE_ORDER.index("chosen")]
@@ -237,15 +342,10 @@ def main():
     work = waveform.run_folder().resolve()
     work.mkdir(parents=True, exist_ok=True)
     vdd = waveform.supply()
-    cells = ROOT / "cells"
-    search_top = resolve(cells / "meagate.spice", work)
-    forced_top = work / "meagate.forced.spice"
-    forced_top.write_text(search_top.read_text().replace(
-        f".include {work / 'trim_logic.resolved.spice'}", f".include {ROOT / 'benches/trim_forced.spice'}"))
-    if forced_top.read_text() == search_top.read_text():
-        raise TrimError("the forced trim logic did not replace the search logic")
+    search_top = resolve(ROOT / "cells" / "meagate.spice", work)
+    path = resolve(ROOT / "benches" / "opening_path.spice", work)
 
-    code, done, (first_code, first_delay, first_early) = run_search(work, search_top, vdd)
+    code, done, (first_code, first_delay, first_early), timing = run_search(work, search_top, vdd)
     waveform.report("first_delay_ps", first_delay * 1e12)
     waveform.report("first_early", int(first_early))
     waveform.report("first_code", first_code)
@@ -253,8 +353,10 @@ def main():
     waveform.report("cal_done", int(done))
     if not done:
         raise TrimError("the search did not raise cal_done")
+    waveform.report("anode_to_window_ps", timing["window_set"] * 1e12)
+    waveform.report("window_ns", timing["window"] * 1e9)
 
-    delays, waves, chosen_start = run_codes(work, forced_top, vdd, code)
+    delays, waves, chosen_start = run_codes(work, path, vdd, code, timing)
     anode_replay(work, waves, chosen_start, vdd)
     flip = run_flip(work)
 

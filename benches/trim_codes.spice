@@ -1,30 +1,25 @@
-trim code sweep, one trigger a code
+trim code sweep on the opening path, one trigger a code
 .include @HEADER@
 .temp 27
 .include @CELLS@
 .include @NETLIST@
 .include @TOP@
 .option method=gear
-.param tfirst=6n period=20n
 
-* FORCED CODE
-* One PWL per code bit, written by benches/trim.py. Each code is set 3 ns after the trigger before it, once that
-* opening is over, because a code change kicks ibias through the legs' drains: set 5 ns before its trigger, an
-* opening still moved by up to 14 ps with the code of the period before. The first trigger after the supply ramp is
-* not measured, and the chosen code runs twice.
-@FORCED@
+* TRIGGER, REFERENCE, CODE AND TIMERS
+* Written by benches/trim.py. ref rises 1.00 ns after each trigger, as in the search. Each code is set 3 ns after the
+* trigger before it, once that opening is over, because a code change kicks ibias through the legs' drains: set 5 ns
+* before its trigger, an opening still moved by up to 14 ps with the code of the period before. The first trigger and
+* any code more than two codes from the one before wait the whole circuit's 20 ns period, and the rest 10 ns. The
+* first trigger after the supply ramp is not measured, and the chosen code runs twice. Hold-off and pre-arm idle low.
+* The window is set against anode_a0's fall as the window timer set it in the search, which runs at 27 C, so at
+* -20 and 85 C it may sit some tens of ps off; 50 ps moved an opening by 0.5 ps at tt.
+@SOURCES@
 
 * SUPPLY AND BIAS
 Vdd vdd 0 PWL(0 0 1n {vdd})
 Ibias vdd ibias 10u
 Vrst rst_n 0 0
-Vcal cal 0 0
-
-* TRIGGER AND REFERENCE
-Vtrig trig_source 0 PULSE(0 {vdd} {tfirst} 100p 100p 4n {period})
-Rtrig trig_source trig 50
-Vref ref_source 0 PULSE(0 {vdd} {tfirst + 1n} 100p 100p 4n {period})
-Rref ref_source ref 50
 
 * SPAD JUNCTIONS
 * with no photon the bench SPAD model is only its junction, and its comparators would cut the step at
@@ -47,16 +42,15 @@ Cspad_b5 anode_b5 cathode 150f
 Cspad_b6 anode_b6 cathode 150f
 Cspad_b7 anode_b7 cathode 150f
 
-* MACRO
-Xdut trig ref ibias cal rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 out code0 code1 code2 code3 code4 cal_done vdd 0 meagate
-Cout out 0 50f
+* OPENING PATH
+Xdut trig ref ibias rst_n anode_a0 anode_a1 anode_a2 anode_a3 anode_a4 anode_a5 anode_a6 anode_a7 anode_b0 anode_b1 anode_b2 anode_b3 anode_b4 anode_b5 anode_b6 anode_b7 window holdoff prearm vdd 0 opening_path
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(trig) v(anode_a0)
-tran 10p 149n 0 50p
+tran 10p @STOP@ 0 50p
 wrdata codes.txt v(trig) v(anode_a0)
 .endc
 .end

@@ -96,3 +96,33 @@ def test_anode_still_low_at_the_trigger_fails():
     anode = ramp(time, 4.5 * NS, 1 * NS, 0.0, VDD) - ramp(time, 6 * NS, 0.4 * NS, 0.0, VDD)
     with pytest.raises(trim.waveform.WaveformError, match="back at vdd"):
         trim.opening_delays(time, trig, anode, VDD, [5 * NS])
+
+
+def fake_ngspice(folder, fail=""):
+    """An ngspice on PATH that records when each deck starts and ends, and fails the deck named fail."""
+    script = folder / "bin" / "ngspice"
+    script.parent.mkdir()
+    script.write_text(f"""#!/bin/sh
+echo "start $2" >> {folder}/order.txt
+sleep 0.2
+echo "end $2" >> {folder}/order.txt
+[ "$2" = "{fail}.spice" ] && exit 1
+echo "done"
+""")
+    script.chmod(0o755)
+    return script.parent
+
+
+def test_decks_run_one_at_a_time(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path)}:{trim.os.environ['PATH']}")
+    outputs = trim.simulate_together(tmp_path, {"blocks": "* one", "codes": "* two"})
+    assert (tmp_path / "order.txt").read_text().split("\n")[:4] == [
+        "start blocks.spice", "end blocks.spice", "start codes.spice", "end codes.spice"]
+    assert outputs["codes"].strip() == "done"
+
+
+def test_failed_deck_ends_the_run(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, fail='blocks')}:{trim.os.environ['PATH']}")
+    with pytest.raises(trim.TrimError, match="blocks"):
+        trim.simulate_together(tmp_path, {"blocks": "* one", "codes": "* two"})
+    assert "codes" not in (tmp_path / "order.txt").read_text()
