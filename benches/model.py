@@ -21,13 +21,15 @@ UNTRIMMED = 16
 
 # BLOCK DECK TIMING
 BLOCKS_FIRST = 6e-9
-BLOCKS_PERIOD = 20e-9
+BLOCKS_PERIOD = 28e-9  # the window's 12 to 13 ns and the anodes' return to vdd at ss_cold
+BLOCKS_TAIL = 18e-9
 BLOCKS_CODES = [31, 0, 15, 16, 0]  # code 0 and code 16 timed, then code 0 at IBIAS_FLOOR
 BLOCKS_TIMED = (1, 3)  # the base legs alone, and with the MSB leg; no code that the interlock holds at ss_cold
 IBIAS_FLOOR = 80e-6
 
 # SWEEP DECK TIMING
 SWEEP_FIRST = 6e-9
+SWEEP_PERIOD = 15e-9  # the opening, a 2 ns window, its close and the anodes' return to vdd at ss_cold
 SWEEP_PARTS = 2  # transients, one after another
 
 MODEL_RESOLUTION = 1.5e-3  # ns, the driver's timed delay against the model's own figure at a 1 ps precision
@@ -59,6 +61,8 @@ def opening_path(work):
 def opening(time, waves, start, vdd):
     """trig to anode_a0 at 50% of one opening, and the mean current of one base unit while the stage is starved."""
     trig = waveform.first_crossing(time, waveform.signal(waves, "trig"), vdd / 2, "rise", start - 1e-9, "trig")
+    if np.interp(trig, time, waveform.signal(waves, "anode_a0")) < vdd - trim.RETURNED:
+        raise ModelError(f"anode_a0 was not back at vdd by the trigger at {start * 1e9:.1f} ns")
     early = waveform.first_crossing(time, waveform.signal(waves, "xdut.trig_early"), vdd / 2, "rise", trig,
                                     "trig_early")
     opened = waveform.first_crossing(time, waveform.signal(waves, "xdut.open"), vdd / 2, "rise", early, "open")
@@ -75,9 +79,11 @@ def opening(time, waves, start, vdd):
 
 
 def block_deck(top, vdd, temperature):
-    deck = trim.fill("model_blocks.spice", top, temperature, {"ibias_floor": f"{IBIAS_FLOOR:g}"})
+    deck = trim.fill("model_blocks.spice", top, temperature,
+                     {"ibias_floor": f"{IBIAS_FLOOR:g}", "period": f"{BLOCKS_PERIOD * 1e9:g}n"})
     starts = trim.uniform_starts(len(BLOCKS_CODES), BLOCKS_FIRST, BLOCKS_PERIOD)
-    return deck.replace("@FORCED@", trim.forced_sources(BLOCKS_CODES, vdd, starts))
+    deck = deck.replace("@FORCED@", trim.forced_sources(BLOCKS_CODES, vdd, starts))
+    return deck.replace("@STOP@", f"{(starts[-1] + BLOCKS_TAIL) * 1e9:.0f}n")
 
 
 def block_parameters(work, vdd):
@@ -156,7 +162,7 @@ def sweep_parts():
 
 
 def sweep_deck(path, vdd, temperature, timing, codes, name):
-    starts = trim.schedule(codes, SWEEP_FIRST)
+    starts = trim.schedule(codes, SWEEP_FIRST, SWEEP_PERIOD)
     deck = trim.fill("model_codes.spice", path, temperature)
     deck = deck.replace("@SOURCES@", trim.path_sources(codes, starts, timing, vdd))
     deck = deck.replace("@STOP@", f"{(starts[-1] + trim.TAIL) * 1e9:.0f}n").replace("@WAVES@", f"{name}.txt")
@@ -169,9 +175,10 @@ def transistor_delays(work, vdd):
     delays = {}
     for number, codes in enumerate(sweep_parts()):
         waves = waveform.read(work / f"codes{number}.txt")
-        measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"),
-                                       waveform.signal(waves, "anode_a0"), vdd, trim.schedule(codes, SWEEP_FIRST))
-        delays.update(zip(codes[1:], measured[1:]))
+        starts = trim.schedule(codes, SWEEP_FIRST, SWEEP_PERIOD)
+        measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"), waveform.signal(waves, "anode_a0"),
+                                       vdd, starts[1:], returned=trim.RETURNED / vdd)
+        delays.update(zip(codes[1:], measured))
     if sorted(delays) != list(range(CODES)):
         raise ModelError(f"the sweep measured {len(delays)} of the {CODES} codes")
     return delays
@@ -263,7 +270,6 @@ def main():
 
     timing = block_timing(work, vdd)
     waveform.report("open_to_window_ps", timing["window_set"] * 1e12)
-    waveform.report("window_ns", timing["window"] * 1e9)
     path = opening_path(work)
     trim.simulate_together(work, {f"codes{number}": sweep_deck(path, vdd, temperature, timing, codes, f"codes{number}")
                                   for number, codes in enumerate(sweep_parts())})

@@ -23,14 +23,16 @@ SEARCH_TRIGGERS = 8
 
 # CODE DECK TIMING
 CODES_FIRST = 6e-9
+CODES_PERIOD = 10e-9  # after a change of one or two codes
 CODE_ORDER = ["dummy", "untrimmed", "longest", "shortest", "below", "above", "settle", "chosen"]
 CODE_CHANGE = 3e-9  # after the trigger before, once its opening is over
 CODE_EDGE = 50e-12
 
 # OPENING PATH DECKS
 WHOLE_PERIOD = 20e-9  # the trigger period of the whole-circuit decks
-SHORT_PERIOD = 10e-9
 SMALL_CHANGE = 2  # codes, a change that ibias recovers from within a short period
+PATH_WINDOW = 2e-9  # past off's release at every corner
+RETURNED = 5e-3  # V, the most that an anode may still lack of vdd at a measured trigger
 TAIL = 4e-9  # after the last trigger, past its opening at every corner
 BASE_UNITS = 11  # base units of the delay line, always on
 TRIGGER_EDGE = 100e-12
@@ -117,23 +119,23 @@ def uniform_starts(count, first, period):
 
 
 # OPENING PATH
-def schedule(codes, first):
+def schedule(codes, first, period):
     """Trigger starts of an opening-path deck, one code a trigger.
 
     A code change kicks ibias, and the kick decays over several ns. After the first trigger, whose period also holds
     the supply's settling, and after any change of more than SMALL_CHANGE codes, the next trigger waits the whole
     circuit's period, so ibias recovers as far as it does there. A change of one or two codes kicks ibias by a tenth
-    of a mV, which is gone within a short period.
+    of a mV, which is gone within the given short period.
     """
     starts = [first]
     for previous, code in zip(codes, codes[1:]):
         large = len(starts) == 1 or abs(code - previous) > SMALL_CHANGE
-        starts.append(starts[-1] + (WHOLE_PERIOD if large else SHORT_PERIOD))
+        starts.append(starts[-1] + (WHOLE_PERIOD if large else period))
     return starts
 
 
 def whole_timing(waves, vdd, starts, codes, mark=("xdut.open", "rise")):
-    """The window timer's timing against a mark of the opening, from periods of a whole-circuit transient.
+    """The window timer's set against a mark of the opening, from periods of a whole-circuit transient.
 
     trig_half is trig's 50% point after each start, mark_fixed and mark_charge fit the mark's time after trig as
     mark_fixed + mark_charge / (BASE_UNITS + code), window_set is the window's set after the mark and window its width.
@@ -147,7 +149,7 @@ def whole_timing(waves, vdd, starts, codes, mark=("xdut.open", "rise")):
         moment = waveform.first_crossing(time, waveform.signal(waves, name), vdd / 2, edge, rise, name)
         set_moment = waveform.first_crossing(time, window, vdd / 2, "rise", moment - 1e-9, "window")
         close = waveform.first_crossing(time, window, vdd / 2, "fall", set_moment, "window")
-        if abs(set_moment - moment) > 1e-9 or close > rise + WHOLE_PERIOD:
+        if set_moment > moment + 1e-9 or close > rise + WHOLE_PERIOD:
             raise TrimError(f"the window after the trigger at {start * 1e9:.1f} ns did not follow {name} within its period")
         halves.append(rise - start)
         marks.append(moment - rise)
@@ -170,13 +172,12 @@ def pulses(starts, delay, vdd):
     return "\n+ ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def path_sources(codes, starts, timing, vdd, reference=None):
+def path_sources(codes, starts, timing, vdd, reference=None, whole_close=False):
     """trig, the forced code, and the window, hold-off and pre-arm sources of an opening-path deck, and ref rising
     reference after each trigger's start if it is given.
 
-    Each window is set window_set after the fitted mark of its code, as the window timer sets it. It closes as
-    long before the next trigger as the whole circuit's window does, since at ss_cold the anode is still recovering
-    at the next trigger and an opening moves with its start. The window's width itself does not reach the opening.
+    Each window is set window_set after the fitted mark of its code, as the window timer sets it. It lasts
+    PATH_WINDOW, or with whole_close it closes as long before the next trigger as the whole circuit's window does.
 
     The window's edges are tanh curves, which set no breakpoint. The corners of a PWL edge, 100 ps ahead of the
     anode's 50% point, cut the solver's step during the anode's fall and put every opening 0.8 ps early at tt.
@@ -187,10 +188,10 @@ def path_sources(codes, starts, timing, vdd, reference=None):
     sources.append(forced_sources(codes, vdd, starts))
 
     edges, close = [], 0.0
-    for start, following, code in zip(starts, starts[1:] + [starts[-1] + SHORT_PERIOD], codes):
+    for start, following, code in zip(starts, starts[1:] + [starts[-1] + WHOLE_PERIOD], codes):
         moment = start + timing["trig_half"] + timing["mark_fixed"] + timing["mark_charge"] / (BASE_UNITS + code)
         moment += timing["window_set"]
-        width = timing["window"] - (WHOLE_PERIOD - (following - start))
+        width = timing["window"] - (WHOLE_PERIOD - (following - start)) if whole_close else PATH_WINDOW
         if width < 1e-9:
             raise TrimError(f"the window after the trigger at {start * 1e9:.1f} ns would last {width * 1e9:.2f} ns")
         if moment < close + 1e-9:
@@ -229,12 +230,13 @@ def simulate_together(work, decks):
 
 
 # MEASUREMENTS
-def opening_delays(time, trig, anode, vdd, starts):
-    """Gate-opening delay after each trigger start: trig at 50% on the pin to anode_a0 at 50% of vdd."""
+def opening_delays(time, trig, anode, vdd, starts, returned=0.1):
+    """Gate-opening delay after each trigger start: trig at 50% on the pin to anode_a0 at 50% of vdd. The anode must
+    be within returned (a fraction of vdd) of vdd at each trigger."""
     delays = []
     for start in starts:
         rise = waveform.first_crossing(time, trig, vdd / 2, "rise", start - 1e-9, "trig")
-        if np.interp(rise, time, anode) < 0.9 * vdd:
+        if np.interp(rise, time, anode) < (1 - returned) * vdd:
             raise waveform.WaveformError(f"anode_a0 was not back at vdd by the trigger at {start * 1e9:.1f} ns")
         fall = waveform.first_crossing(time, anode, vdd / 2, "fall", rise, "anode_a0")
         if fall > rise + 5e-9:
@@ -288,17 +290,23 @@ def run_search(work, top, vdd):
 
 
 def run_codes(work, path, vdd, code, timing):
-    """The codes of CODE_ORDER on the opening path at the run's temperature, the window timed from the search."""
+    """The codes of CODE_ORDER on the opening path at the run's temperature, timed as the search's whole circuit.
+
+    The arbiter's floating nodes and, at ss_cold, the anode are still settling from the close before at the next
+    trigger, so each window closes as long before the next trigger as the search's window did: with a 2 ns window
+    and the anode back at vdd, code 6 opened 5.3 ps later at tt, from the arbiter's state at ref's edge.
+    """
     codes = {"dummy": 31, "untrimmed": UNTRIMMED, "longest": 0, "shortest": 31, "below": max(code - 1, 0),
              "above": min(code + 1, 31), "settle": code, "chosen": code}
     sequence = [codes[name] for name in CODE_ORDER]
-    starts = schedule(sequence, CODES_FIRST)
+    starts = schedule(sequence, CODES_FIRST, CODES_PERIOD)
     deck = fill("trim_codes.spice", path, environment("SIGNOFF_TEMP"))
-    deck = deck.replace("@SOURCES@", path_sources(sequence, starts, timing, vdd, reference=TARGET))
+    deck = deck.replace("@SOURCES@", path_sources(sequence, starts, timing, vdd, reference=TARGET, whole_close=True))
     simulate(work, "codes", deck.replace("@STOP@", f"{(starts[-1] + TAIL) * 1e9:.0f}n"))
     waves = waveform.read(work / "codes.txt")
-    delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd, starts)
-    measured = {name: delay for name, delay in zip(CODE_ORDER, delays) if name not in ("dummy", "settle")}
+    delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd,
+                            starts[1:])
+    measured = {name: delay for name, delay in zip(CODE_ORDER[1:], delays) if name != "settle"}
     return {codes[name]: delay for name, delay in measured.items()}, waves, starts[CODE_ORDER.index("chosen")]
 
 

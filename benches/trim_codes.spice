@@ -12,8 +12,9 @@ trim code sweep on the opening path, one trigger a code
 * before its trigger, an opening still moved by up to 14 ps with the code of the period before. The first trigger and
 * any code more than two codes from the one before wait the whole circuit's 20 ns period, and the rest 10 ns. The
 * first trigger after the supply ramp is not measured, and the chosen code runs twice. Hold-off and pre-arm idle low.
-* The window is set against anode_a0's fall as the window timer set it in the search, which runs at 27 C, so at
-* -20 and 85 C it may sit some tens of ps off; 50 ps moved an opening by 0.5 ps at tt.
+* The window is set against anode_a0's fall as the window timer set it in the search, and closes as long before the
+* next trigger as the search's window did. The search runs at 27 C, so at -20 and 85 C both may sit some tens of ps
+* off; a set 50 ps later moved an opening by 0.5 ps at tt.
 @SOURCES@
 
 * SUPPLY AND BIAS

@@ -54,9 +54,9 @@ def window_edges(text):
 
 
 def test_large_changes_wait_a_whole_period():
-    starts = trim.schedule([31, 0, 1, 2, 5, 4, 4], 6 * NS)
-    # code 0 after the first trigger and code 5 after code 2 wait 20 ns, the steps of one or two codes 10 ns
-    assert starts == pytest.approx([6 * NS, 26 * NS, 36 * NS, 46 * NS, 66 * NS, 76 * NS, 86 * NS])
+    starts = trim.schedule([31, 0, 1, 2, 5, 4, 4], 6 * NS, 15 * NS)
+    # code 0 after the first trigger and code 5 after code 2 wait 20 ns, the steps of one or two codes 15 ns
+    assert starts == pytest.approx([6 * NS, 26 * NS, 41 * NS, 56 * NS, 76 * NS, 91 * NS, 106 * NS])
 
 
 def test_whole_timing_is_read_back():
@@ -97,33 +97,44 @@ def test_missing_window_fails():
         trim.whole_timing(whole_waves(starts, [0, 16], window_set=False), VDD, starts, [0, 16])
 
 
-def test_window_follows_each_open_and_closes_as_in_the_whole_circuit():
+def test_window_follows_each_mark_for_a_fixed_width():
     codes = [31, 0, 1]
-    starts = trim.schedule(codes, 6 * NS)
+    starts = trim.schedule(codes, 6 * NS, 10 * NS)
     sets, closes = window_edges(trim.path_sources(codes, starts, TIMING, VDD))
     assert len(sets) == len(closes) == 3
-    for start, code, moment in zip(starts, codes, sets):
+    for start, code, moment, close in zip(starts, codes, sets, closes):
         assert moment - start == pytest.approx(TIMING["trig_half"] + opening(code) + TIMING["window_set"], abs=0.5 * PS)
+        assert close - moment == pytest.approx(trim.PATH_WINDOW, abs=0.5 * PS)
+
+
+def test_window_closes_as_in_the_whole_circuit():
+    codes = [31, 0, 1]
+    starts = trim.schedule(codes, 6 * NS, 10 * NS)
+    sets, closes = window_edges(trim.path_sources(codes, starts, TIMING, VDD, whole_close=True))
     # the whole circuit's window closes this long before its next trigger, 20 ns after its own
-    idle = trim.WHOLE_PERIOD - (TIMING["trig_half"] + opening(31) + TIMING["window_set"] + TIMING["window"])
-    assert starts[1] - closes[0] == pytest.approx(idle, abs=0.5 * PS)
-    idle = trim.WHOLE_PERIOD - (TIMING["trig_half"] + opening(0) + TIMING["window_set"] + TIMING["window"])
-    assert starts[2] - closes[1] == pytest.approx(idle, abs=0.5 * PS)
+    for start, following, code, close in zip(starts, starts[1:], codes, closes):
+        idle = trim.WHOLE_PERIOD - (TIMING["trig_half"] + opening(code) + TIMING["window_set"] + TIMING["window"])
+        assert following - close == pytest.approx(idle, abs=0.5 * PS)
+
+
+def test_window_too_short_for_the_period_fails():
+    timing = dict(TIMING, window=10.5 * NS)
+    with pytest.raises(trim.TrimError, match="would last"):
+        trim.path_sources([31, 0, 1], trim.schedule([31, 0, 1], 6 * NS, 10 * NS), timing, VDD, whole_close=True)
 
 
 def test_reference_rises_after_each_trigger():
     codes = [31, 16]
-    starts = trim.schedule(codes, 6 * NS)
+    starts = trim.schedule(codes, 6 * NS, 10 * NS)
     text = trim.path_sources(codes, starts, TIMING, VDD, reference=1 * NS)
     rises = trim.waveform.crossings(*pwl(text, "Vref"), VDD / 2, "rise")
     assert np.array(rises) - np.array(starts) == pytest.approx([1.05 * NS] * 2, abs=0.5 * PS)
     assert "Vref" not in trim.path_sources(codes, starts, TIMING, VDD)
 
 
-def test_window_too_short_for_the_period_fails():
-    timing = dict(TIMING, window=10.5 * NS)
-    with pytest.raises(trim.TrimError, match="would last"):
-        trim.path_sources([31, 0, 1], trim.schedule([31, 0, 1], 6 * NS), timing, VDD)
+def test_overlapping_windows_fail():
+    with pytest.raises(trim.TrimError, match="overlap"):
+        trim.path_sources([31, 0], [6 * NS, 7 * NS], TIMING, VDD)
 
 
 def test_opening_path_copies_the_macro():

@@ -286,6 +286,79 @@ The notes below belong to the first-cut sequencer.
   20 ps trim decks and a second helper's simulations on the machine, the spec stage took 49 minutes and a trim run up
   to 14.6 minutes.
 
+### Code sweep on the opening path
+
+The sweep now runs on the opening path alone (`benches/opening_path.spice`): the trigger latch, the delay line, the
+sequencer, the eight pixels and the arbiter on anode_a0, with the macro's row wires, the forced code's standard cells
+and ref idle. The window comes from a source set after each open by the window-set delay that the block deck measures
+on the whole circuit at the same corner (open is fitted against code from the block deck's codes 0 and 16), and it
+closes as long before the next trigger as the whole circuit's window does. Hold-off and pre-arm idle low. The two
+transients run one after another. The failures on the way:
+
+- **At a 10 ns period, code 0 opened 14.4 ps early at tt.** Its trigger came 10 ns after the first one, and ibias was
+  still 1.7 mV high from the supply ramp and from the change from code 31, which lifts it by about 4.7 mV. With 14 ns
+  it was still 5.3 ps early. The first measured trigger of each transient, and any code more than two codes from the
+  one before, now waits the whole circuit's 20 ns. A step of one code kicks ibias by about 0.1 mV, which is gone well
+  within the 7 ns that a 10 ns period leaves.
+- **Without the bias block, the openings came 1.5 to 2.5 ps early and open itself 1.0 to 1.5 ps early.** The bias
+  block's gates hold 306 of the 504 fF on ibias, so every code change and every opening kicked ibias twice as far. A
+  305 fF capacitor stands in for them (306, 314 and 302 fF small-signal at tt, ss_cold and ff_hot), and open then
+  agreed within 0.16 ps at codes 0, 8 and 16. The timers' inputs load open with 5 fF and trig_early with 2.6 fF, and a
+  tree input takes 8.5 fF, all from the charge each took in the macro at tt.
+- **Every opening was still 1.1 ps early, because of the window source's breakpoints.** The window rises about 100 ps
+  before anode_a0 reaches 50%, and the corners of a PWL edge cut the solver's step during the anode's fall. At a 5 ps
+  largest step the two circuits agreed within 0.4 ps. The window's edges are now tanh curves with the timer's 57 and
+  44 ps, which set no breakpoint, and the two agree within 0.37 ps at 20 ps. The window's time hardly matters (50 ps
+  later moved each opening by 0.5 ps). A copy of the timer's output buffer driving window (-0.6 ps) and 8 kohm on
+  prearm, which dips to -0.11 V in the macro (+0.1 ps), were tried and dropped.
+- **Codes 16 to 18 came out 2.0 to 2.5 ps early in a single transient.** The whole-circuit sweep starts its second
+  transient from the supply ramp at code 15, and an opening in the first periods after the ramp is about 1.3 ps later
+  than one in the middle of a sweep (codes 13 to 15 after a ramp came out 0.2 to 0.8 ps late, and 0.5 to 1.1 ps early in
+  the middle). The sweep keeps its two transients.
+
+Each code's delay on the opening path is the whole circuit's within 0.95 ps at tt (mean -0.05 ps). The whole circuit
+is `signoff sim signoff/meagate.toml model --corner tt` at commit 4d98f18, whose sweep decks are those of 0b765d4; the
+opening path is the same command on the working tree of commit 76c384a. cells/, model/, rtl/ and layout/ are the same
+at both commits.
+
+| Code | Whole circuit (ps) | Opening path (ps) | Difference (ps) |
+|---|---|---|---|
+| 0 | 1343.5 | 1343.1 | -0.36 |
+| 1 | 1275.3 | 1274.4 | -0.95 |
+| 2 | 1217.2 | 1216.5 | -0.73 |
+| 3 | 1164.6 | 1164.2 | -0.40 |
+| 4 | 1120.3 | 1120.0 | -0.33 |
+| 5 | 1079.1 | 1078.8 | -0.35 |
+| 6 | 1044.2 | 1044.1 | -0.13 |
+| 7 | 1011.2 | 1010.9 | -0.27 |
+| 8 | 982.4 | 982.3 | -0.03 |
+| 9 | 955.4 | 955.1 | -0.29 |
+| 10 | 932.1 | 931.9 | -0.18 |
+| 11 | 909.3 | 909.5 | +0.14 |
+| 12 | 890.4 | 890.1 | -0.30 |
+| 13 | 871.4 | 871.6 | +0.23 |
+| 14 | 855.3 | 855.5 | +0.18 |
+| 15 | 838.9 | 839.4 | +0.45 |
+| 16 | 827.0 | 826.7 | -0.25 |
+| 17 | 813.1 | 812.9 | -0.18 |
+| 18 | 800.7 | 801.0 | +0.31 |
+| 19 | 788.5 | 788.6 | +0.09 |
+| 20 | 777.8 | 778.0 | +0.20 |
+| 21 | 767.1 | 767.5 | +0.41 |
+| 22 | 758.0 | 758.2 | +0.21 |
+| 23 | 748.6 | 748.8 | +0.12 |
+| 24 | 740.4 | 740.8 | +0.35 |
+| 25 | 732.4 | 732.3 | -0.10 |
+| 26 | 725.4 | 725.5 | +0.06 |
+| 27 | 718.1 | 718.2 | +0.11 |
+| 28 | 711.9 | 712.0 | +0.16 |
+| 29 | 705.5 | 706.1 | +0.51 |
+| 30 | 700.9 | 700.6 | -0.28 |
+| 31 | 695.3 | 695.3 | -0.02 |
+
+model_error at tt is 9.04 ps (worst code 4) against 9.38 ps on the whole circuit. One model run at tt takes 363.8 CPU
+seconds (user and system, `/usr/bin/time -v`) against 1111.6 s before, and every run starts one ngspice at a time.
+
 ## Trim logic and its flow
 
 - **cal went straight into the start condition of six registers.** Found while constraining the OpenROAD run of
