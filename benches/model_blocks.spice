@@ -10,10 +10,9 @@ model parameters, the opening path with the base legs alone, with the MSB leg, a
 
 * CODE
 * One PWL per code bit, written by benches/model.py: code 0 and code 16 are timed, each after the code that comes
-* before it in the sweep. Code 16 switches in the MSB leg alone, so a wrong-weight leg among bits 0 to 3 stays out of
-* the parameters. The period, set by benches/model.py, lets the anodes return to vdd before each trigger, as the
-* sweep does: at ss_cold an anode needs about 10 ns after the window closes, and at a 20 ns period it still stood at
-* 1.54 to 1.58 V, which moved an opening by up to 20 ps.
+* before it in the sweep, since at ss_cold the anode is still recovering from the close before (1.54 to 1.58 V at
+* the next trigger), and code 16 after code 0 opened 6.6 ps earlier than after code 15. Code 16 switches in the MSB
+* leg alone, so a wrong-weight leg among bits 0 to 3 stays out of the parameters.
 @FORCED@
 
 * SUPPLY AND BIAS

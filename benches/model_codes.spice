@@ -11,9 +11,8 @@ model code sweep, the 32 codes one trigger each on the opening path
 * that opening is over, and each transient starts with an unmeasured period at the code before its first, so every
 * code follows the one before it, code 0 after code 31. The first measured trigger waits the whole circuit's 20 ns
 * period, since ibias is still settling from the supply ramp and from the large code change: at a 10 ns period code 0
-* opened 14 ps early at tt. The codes after it, one step apart, wait 15 ns, in which the anodes return to vdd at
-* ss_cold. Hold-off and pre-arm idle low, and the window lasts 2 ns from a set after each open as the window timer
-* sets it in the block deck.
+* opened 14 ps early at tt. The codes after it, one step apart, wait 10 ns. Hold-off and pre-arm idle low. The window
+* is set after each open, and closes as long before the next trigger, as the block deck's whole circuit has it.
 @SOURCES@
 
 * SUPPLY AND BIAS

@@ -31,8 +31,6 @@ CODE_EDGE = 50e-12
 # OPENING PATH DECKS
 WHOLE_PERIOD = 20e-9  # the trigger period of the whole-circuit decks
 SMALL_CHANGE = 2  # codes, a change that ibias recovers from within a short period
-PATH_WINDOW = 2e-9  # past off's release at every corner
-RETURNED = 5e-3  # V, the most that an anode may still lack of vdd at a measured trigger
 TAIL = 4e-9  # after the last trigger, past its opening at every corner
 BASE_UNITS = 11  # base units of the delay line, always on
 TRIGGER_EDGE = 100e-12
@@ -172,12 +170,14 @@ def pulses(starts, delay, vdd):
     return "\n+ ".join(f"{t:.5e} {v:.4f}" for t, v in points)
 
 
-def path_sources(codes, starts, timing, vdd, reference=None, whole_close=False):
+def path_sources(codes, starts, timing, vdd, reference=None):
     """trig, the forced code, and the window, hold-off and pre-arm sources of an opening-path deck, and ref rising
     reference after each trigger's start if it is given.
 
-    Each window is set window_set after the fitted mark of its code, as the window timer sets it. It lasts
-    PATH_WINDOW, or with whole_close it closes as long before the next trigger as the whole circuit's window does.
+    Each window is set window_set after the fitted mark of its code, as the window timer sets it, and closes as long
+    before the next trigger as the whole circuit's window does. At a 20 ns period the anode at ss_cold, and the
+    arbiter's floating nodes at every corner, are still settling from the close before at the next trigger, and an
+    opening moves with them. The window's width itself does not reach the opening.
 
     The window's edges are tanh curves, which set no breakpoint. The corners of a PWL edge, 100 ps ahead of the
     anode's 50% point, cut the solver's step during the anode's fall and put every opening 0.8 ps early at tt.
@@ -191,7 +191,7 @@ def path_sources(codes, starts, timing, vdd, reference=None, whole_close=False):
     for start, following, code in zip(starts, starts[1:] + [starts[-1] + WHOLE_PERIOD], codes):
         moment = start + timing["trig_half"] + timing["mark_fixed"] + timing["mark_charge"] / (BASE_UNITS + code)
         moment += timing["window_set"]
-        width = timing["window"] - (WHOLE_PERIOD - (following - start)) if whole_close else PATH_WINDOW
+        width = timing["window"] - (WHOLE_PERIOD - (following - start))
         if width < 1e-9:
             raise TrimError(f"the window after the trigger at {start * 1e9:.1f} ns would last {width * 1e9:.2f} ns")
         if moment < close + 1e-9:
@@ -230,13 +230,12 @@ def simulate_together(work, decks):
 
 
 # MEASUREMENTS
-def opening_delays(time, trig, anode, vdd, starts, returned=0.1):
-    """Gate-opening delay after each trigger start: trig at 50% on the pin to anode_a0 at 50% of vdd. The anode must
-    be within returned (a fraction of vdd) of vdd at each trigger."""
+def opening_delays(time, trig, anode, vdd, starts):
+    """Gate-opening delay after each trigger start: trig at 50% on the pin to anode_a0 at 50% of vdd."""
     delays = []
     for start in starts:
         rise = waveform.first_crossing(time, trig, vdd / 2, "rise", start - 1e-9, "trig")
-        if np.interp(rise, time, anode) < (1 - returned) * vdd:
+        if np.interp(rise, time, anode) < 0.9 * vdd:
             raise waveform.WaveformError(f"anode_a0 was not back at vdd by the trigger at {start * 1e9:.1f} ns")
         fall = waveform.first_crossing(time, anode, vdd / 2, "fall", rise, "anode_a0")
         if fall > rise + 5e-9:
@@ -301,7 +300,7 @@ def run_codes(work, path, vdd, code, timing):
     sequence = [codes[name] for name in CODE_ORDER]
     starts = schedule(sequence, CODES_FIRST, CODES_PERIOD)
     deck = fill("trim_codes.spice", path, environment("SIGNOFF_TEMP"))
-    deck = deck.replace("@SOURCES@", path_sources(sequence, starts, timing, vdd, reference=TARGET, whole_close=True))
+    deck = deck.replace("@SOURCES@", path_sources(sequence, starts, timing, vdd, reference=TARGET))
     simulate(work, "codes", deck.replace("@STOP@", f"{(starts[-1] + TAIL) * 1e9:.0f}n"))
     waves = waveform.read(work / "codes.txt")
     delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd,

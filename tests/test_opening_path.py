@@ -97,20 +97,13 @@ def test_missing_window_fails():
         trim.whole_timing(whole_waves(starts, [0, 16], window_set=False), VDD, starts, [0, 16])
 
 
-def test_window_follows_each_mark_for_a_fixed_width():
+def test_window_follows_each_mark_and_closes_as_in_the_whole_circuit():
     codes = [31, 0, 1]
     starts = trim.schedule(codes, 6 * NS, 10 * NS)
     sets, closes = window_edges(trim.path_sources(codes, starts, TIMING, VDD))
     assert len(sets) == len(closes) == 3
-    for start, code, moment, close in zip(starts, codes, sets, closes):
+    for start, code, moment in zip(starts, codes, sets):
         assert moment - start == pytest.approx(TIMING["trig_half"] + opening(code) + TIMING["window_set"], abs=0.5 * PS)
-        assert close - moment == pytest.approx(trim.PATH_WINDOW, abs=0.5 * PS)
-
-
-def test_window_closes_as_in_the_whole_circuit():
-    codes = [31, 0, 1]
-    starts = trim.schedule(codes, 6 * NS, 10 * NS)
-    sets, closes = window_edges(trim.path_sources(codes, starts, TIMING, VDD, whole_close=True))
     # the whole circuit's window closes this long before its next trigger, 20 ns after its own
     for start, following, code, close in zip(starts, starts[1:], codes, closes):
         idle = trim.WHOLE_PERIOD - (TIMING["trig_half"] + opening(code) + TIMING["window_set"] + TIMING["window"])
@@ -120,7 +113,7 @@ def test_window_closes_as_in_the_whole_circuit():
 def test_window_too_short_for_the_period_fails():
     timing = dict(TIMING, window=10.5 * NS)
     with pytest.raises(trim.TrimError, match="would last"):
-        trim.path_sources([31, 0, 1], trim.schedule([31, 0, 1], 6 * NS, 10 * NS), timing, VDD, whole_close=True)
+        trim.path_sources([31, 0, 1], trim.schedule([31, 0, 1], 6 * NS, 10 * NS), timing, VDD)
 
 
 def test_reference_rises_after_each_trigger():
@@ -134,7 +127,7 @@ def test_reference_rises_after_each_trigger():
 
 def test_overlapping_windows_fail():
     with pytest.raises(trim.TrimError, match="overlap"):
-        trim.path_sources([31, 0], [6 * NS, 7 * NS], TIMING, VDD)
+        trim.path_sources([31, 0], [6 * NS, 26 * NS], dict(TIMING, window=25 * NS), VDD)
 
 
 def test_opening_path_copies_the_macro():

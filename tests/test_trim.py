@@ -127,11 +127,3 @@ def test_failed_deck_ends_the_run(tmp_path, monkeypatch):
         trim.simulate_together(tmp_path, {"blocks": "* one", "codes": "* two"})
     assert "codes" not in (tmp_path / "order.txt").read_text()
 
-
-def test_anode_short_of_vdd_fails_a_strict_return():
-    time = np.linspace(0, 20 * NS, 20001)
-    trig = ramp(time, 5 * NS, 0.1 * NS, 0.0, VDD)
-    anode = VDD - 0.01 - ramp(time, 6 * NS, 0.4 * NS, 0.0, VDD - 0.01)
-    assert trim.opening_delays(time, trig, anode, VDD, [5 * NS])[0] == pytest.approx(1.15 * NS, abs=2e-12)
-    with pytest.raises(trim.waveform.WaveformError, match="back at vdd"):
-        trim.opening_delays(time, trig, anode, VDD, [5 * NS], returned=5e-3 / VDD)
