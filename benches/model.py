@@ -16,20 +16,21 @@ from measure import waveform  # noqa: E402
 import trim  # noqa: E402
 
 CODES = 32
-N_BASE = 11  # base units of the delay line, always on
+N_BASE = trim.BASE_UNITS
 UNTRIMMED = 16
 
 # BLOCK DECK TIMING
 BLOCKS_FIRST = 6e-9
 BLOCKS_PERIOD = 20e-9
+BLOCKS_TAIL = 18e-9
 BLOCKS_CODES = [31, 0, 15, 16, 0]  # code 0 and code 16 timed, then code 0 at IBIAS_FLOOR
 BLOCKS_TIMED = (1, 3)  # the base legs alone, and with the MSB leg; no code that the interlock holds at ss_cold
 IBIAS_FLOOR = 80e-6
 
 # SWEEP DECK TIMING
 SWEEP_FIRST = 6e-9
-SWEEP_PERIOD = 20e-9
-SWEEP_PARTS = 2  # transients run side by side, each after one unmeasured period, to halve the bench's wall time
+SWEEP_PERIOD = 10e-9  # after a change of one code
+SWEEP_PARTS = 2  # transients, one after another
 
 MODEL_RESOLUTION = 1.5e-3  # ns, the driver's timed delay against the model's own figure at a 1 ps precision
 
@@ -44,6 +45,10 @@ class ModelError(RuntimeError):
 def forced_top(work):
     """The macro with its trim logic replaced by forced code levels, as in the trim bench's code sweep."""
     return trim.macro(work, "benches/trim_forced.spice")
+
+
+def opening_path(work):
+    return trim.resolve(ROOT / "benches" / "opening_path.spice", work)
 
 
 # BLOCK SIMULATIONS
@@ -66,8 +71,11 @@ def opening(time, waves, start, vdd):
 
 
 def block_deck(top, vdd, temperature):
-    deck = trim.fill("model_blocks.spice", top, temperature, {"ibias_floor": f"{IBIAS_FLOOR:g}"})
-    return deck.replace("@FORCED@", trim.forced_sources(BLOCKS_CODES, vdd, BLOCKS_FIRST, BLOCKS_PERIOD))
+    deck = trim.fill("model_blocks.spice", top, temperature,
+                     {"ibias_floor": f"{IBIAS_FLOOR:g}", "period": f"{BLOCKS_PERIOD * 1e9:g}n"})
+    starts = trim.uniform_starts(len(BLOCKS_CODES), BLOCKS_FIRST, BLOCKS_PERIOD)
+    deck = deck.replace("@FORCED@", trim.forced_sources(BLOCKS_CODES, vdd, starts))
+    return deck.replace("@STOP@", f"{(starts[-1] + BLOCKS_TAIL) * 1e9:.0f}n")
 
 
 def block_parameters(work, vdd):
@@ -98,6 +106,14 @@ def block_parameters(work, vdd):
         "t_floor_ns": floor * 1e9,
         "i_unit_floor_ua": floor_unit * 1e6,
     }
+
+
+def block_timing(work, vdd):
+    """The timers' timing against the opening at the block deck's two timed codes, for the sweep's window."""
+    waves = waveform.read(work / "blocks.txt")
+    starts = trim.uniform_starts(len(BLOCKS_CODES), BLOCKS_FIRST, BLOCKS_PERIOD)
+    return trim.whole_timing(waves, vdd, [starts[index] for index in BLOCKS_TIMED],
+                             [BLOCKS_CODES[index] for index in BLOCKS_TIMED])
 
 
 # MODEL
@@ -137,12 +153,12 @@ def sweep_parts():
     return [[(first - 1) % CODES] + list(range(first, min(first + size, CODES))) for first in range(0, CODES, size)]
 
 
-def sweep_deck(top, vdd, temperature, codes, name):
-    stop = SWEEP_FIRST + len(codes) * SWEEP_PERIOD
-    deck = trim.fill("model_codes.spice", top, temperature)
-    deck = deck.replace("@FORCED@", trim.forced_sources(codes, vdd, SWEEP_FIRST, SWEEP_PERIOD)).replace("@STOP@", f"{stop * 1e9:.0f}n")
-    deck = deck.replace("@WAVES@", f"{name}.txt")
-    if "@" in deck.replace("@m.", ""):
+def sweep_deck(path, vdd, temperature, timing, codes, name):
+    starts = trim.schedule(codes, SWEEP_FIRST, SWEEP_PERIOD)
+    deck = trim.fill("model_codes.spice", path, temperature)
+    deck = deck.replace("@SOURCES@", trim.path_sources(codes, starts, timing, vdd))
+    deck = deck.replace("@STOP@", f"{(starts[-1] + trim.TAIL) * 1e9:.0f}n").replace("@WAVES@", f"{name}.txt")
+    if "@" in deck:
         raise ModelError("model_codes.spice has a placeholder left")
     return deck
 
@@ -151,10 +167,10 @@ def transistor_delays(work, vdd):
     delays = {}
     for number, codes in enumerate(sweep_parts()):
         waves = waveform.read(work / f"codes{number}.txt")
-        starts = [SWEEP_FIRST + n * SWEEP_PERIOD for n in range(len(codes))]
-        measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"),
-                                       waveform.signal(waves, "anode_a0"), vdd, starts)
-        delays.update(zip(codes[1:], measured[1:]))
+        starts = trim.schedule(codes, SWEEP_FIRST, SWEEP_PERIOD)
+        measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"), waveform.signal(waves, "anode_a0"),
+                                       vdd, starts[1:])
+        delays.update(zip(codes[1:], measured))
     if sorted(delays) != list(range(CODES)):
         raise ModelError(f"the sweep measured {len(delays)} of the {CODES} codes")
     return delays
@@ -235,12 +251,7 @@ def main():
     temperature = trim.environment("SIGNOFF_TEMP")
     top = forced_top(work)
 
-    decks = {"blocks": block_deck(top, vdd, temperature)}
-    if not blocks_only:
-        for number, codes in enumerate(sweep_parts()):
-            decks[f"codes{number}"] = sweep_deck(top, vdd, temperature, codes, f"codes{number}")
-    trim.simulate_together(work, decks)
-
+    trim.simulate(work, "blocks", block_deck(top, vdd, temperature))
     parameters = block_parameters(work, vdd)
     for name, value in parameters.items():
         waveform.report(name, value)
@@ -248,6 +259,13 @@ def main():
     waveform.report("model_untrimmed_ps", model[UNTRIMMED] * 1e12)
     if blocks_only:
         return
+
+    timing = block_timing(work, vdd)
+    waveform.report("open_to_window_ps", timing["window_set"] * 1e12)
+    waveform.report("window_ns", timing["window"] * 1e9)
+    path = opening_path(work)
+    trim.simulate_together(work, {f"codes{number}": sweep_deck(path, vdd, temperature, timing, codes, f"codes{number}")
+                                  for number, codes in enumerate(sweep_parts())})
 
     measured = transistor_delays(work, vdd)
     worst = max(range(CODES), key=lambda code: abs(model[code] - measured[code]))
@@ -263,6 +281,7 @@ def main():
 if __name__ == "__main__":
     try:
         main()
+        waveform.report_cpu()
     except (ModelError, trim.TrimError, waveform.WaveformError, KeyError, OSError, ValueError) as error:
         print(f"model: {error}", file=sys.stderr)
         sys.exit(1)

@@ -76,8 +76,11 @@ reading (S1 to S4) were simulated on the first-cut circuit.
    * - R10
      - A re-arm cut short by the window's end overlapped precharge and release.
      - minor
-     - A fall of arm releases pre_n at once, ahead of rel.
-     - deadtime prints overlap_ps for arm pulses from 50 ps to 1 ns.
+     - A fall of arm releases pre_n at once, ahead of rel; pre_high rises slower, so rel waits
+       until pre_n is clear (6.5 ps of overlap at ff_hot, found once the overlap was measured
+       between interpolated crossings).
+     - The overlap bench runs re-arms cut short 1 ns to 50 ps before the window's end at the
+       three corners (own row overlap, at most 0 ps).
    * - S1
      - A 0.5 ns trigger fell before the trimmed edge, so nothing asked for precharge when pd rose;
        a 20 ns trigger was still high at the close.

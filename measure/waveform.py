@@ -96,6 +96,12 @@ def report(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def report_cpu():
+    """This process's and its children's user plus system time, for doc/cpu_table.py."""
+    times = os.times()
+    report("cpu_seconds", times.user + times.system + times.children_user + times.children_system)
+
+
 def post(figures):
     """Print what figures() returns as a bench's figures, or fail the bench with the reason."""
     try:
