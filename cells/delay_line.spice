@@ -25,12 +25,9 @@ Xinvert_half half half_n vdd vss inv
 * STARVING LEGS
 * a leg that is switched out is parked on vdd through a copy of its switch, near the level of starve, because a
 * drain left to fall to ground kicks ibias at every code change and the next opening moves by up to 40 ps
-* every leg device is one unit of about 1.46 uA, so the legs keep their binary ratios; 11 base units set the span,
-* and fewer widen it but push code 0 past 1.3 ns only at the cost of a coarser step at 1 ns
-* The switched units are low-threshold devices, further above threshold than the diodes that set their gate, so
-* they gain 13% at -20 C and lose 11% at 85 C and offset the sense, which needs the ramp lower in the cold. At
-* 0.8/4.4 they stay within 4% of the base unit from ss to ff at 27 C. The base units keep the diodes' flavour, so
-* code 0 opens no later at ss 85 C, where the code sweep needs the anode back 20 ns after the trigger before.
+* every leg device is one unit of about 1.7 uA, the same 0.7/1 shape throughout, so the legs keep their binary
+* ratios; 11 base units set the span, and fewer widen it but push code 0 past 1.3 ns only at the cost of
+* a coarser step at 1 ns
 XMbase0 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMbase1 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMbase2 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
@@ -43,55 +40,55 @@ XMbase8 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203
 XMbase9 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMbase10 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-XMleg0_0 drain0 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMleg0_0 drain0 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMswitch0 starve t0 drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMpark0 vdd t0_n drain0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMleg1_0 drain1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg1_1 drain1 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMleg1_0 drain1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg1_1 drain1 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMswitch1 starve t1 drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMpark1 vdd t1_n drain1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-XMleg2_0 drain2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg2_1 drain2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg2_2 drain2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg2_3 drain2 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMleg2_0 drain2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg2_1 drain2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg2_2 drain2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg2_3 drain2 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMswitch2 starve t2 drain2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XMpark2 vdd t2_n drain2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-XMleg3_0 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg3_1 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg3_2 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg3_3 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg3_4 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg3_5 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg3_6 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg3_7 drain3 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMleg3_0 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg3_1 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg3_2 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg3_3 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg3_4 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg3_5 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg3_6 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg3_7 drain3 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMswitch3 starve t3 drain3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 XMpark3 vdd t3_n drain3 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 
-XMleg4_0 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_1 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_2 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_3 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_4 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_5 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_6 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_7 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_8 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_9 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_10 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_11 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_12 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_13 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_14 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMleg4_15 drain4 ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMleg4_0 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_1 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_2 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_3 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_4 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_5 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_6 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_7 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_8 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_9 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_10 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_11 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_12 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_13 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_14 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMleg4_15 drain4 ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMswitch4 starve t4 drain4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 XMpark4 vdd t4_n drain4 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.974 as=0.974 pd=7.3 ps=7.3
 
 * two units in series give half a unit
-XMhalf_top drain_half ibias half_middle vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
-XMhalf_bottom half_middle ibias vss vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=4.4 ad=0.232 as=0.232 pd=2.18 ps=2.18
+XMhalf_top drain_half ibias half_middle vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMhalf_bottom half_middle ibias vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMswitch_half starve half drain_half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMpark_half vdd half_n drain_half vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
