@@ -306,6 +306,43 @@ The notes below belong to the first-cut sequencer.
 - **The trimmed error roughly doubled over temperature** (88.9 ps at ss_cold, -20 C, against the 60 ps stretch row).
   The mirror's diode and leg shapes differ; diodes shaped like the legs gave +53 / -46 ps in a scratch run of the line
   alone. Not fixed, since the bias block copies the same diode unit.
+- **Where the drift comes from (D7).** With ibias fixed at 10 uA, a scratch deck of the line alone at ss 1.62 V, out
+  loaded with 25 fF, opened at code 13 in 564, 477 and 407 ps at -20, 27 and 85 C. Two effects add up in the cold. The
+  0.7/1 legs lose 4.6% of their current against the 0.42/1 diodes at -20 C, because the narrower diodes have the lower
+  threshold. The larger part is the sense. The ramp falls alone to about 0.6 V, then meets starve, and the two fall
+  together at about 0.8 mV/ps on some 45 fF. The sense's output crosses half the supply once the ramp is down to 0.36 V
+  at -20 C, 0.40 V at 27 C and 0.45 V at 85 C, as its pfet's threshold moves, and that shift lands in the slowest part
+  of the ramp. The rest of the opening path moves the other way by about 18 ps. At df848b2, `signoff sim
+  signoff/meagate.toml trim --corner ss_cold --at temp=-20` gave 86.6 ps (code 13, 1086.6 ps), and `--at temp=27` gave
+  18.2 ps.
+- **First attempt: diodes shaped like the legs (f8af583), not kept.** Seven 0.7/1 diodes hold the leg current within
+  0.4% over temperature. The bias block's copies became 27 units of 0.7/1, which match the old forty's current within
+  0.5% at ss and give 2 to 3% less at tt and ff. The trim runs gave 74.2 ps at ss_cold -20 C (code 14) and 21.7 ps at
+  27 C, since only the smaller effect was removed.
+- **Second attempt: low-threshold leg units (77c2225), not kept.** All 44 units became nfet_01v8_lvt 0.42/2.05 with
+  their gates on the same diodes. A unit that sits further above its threshold than the diode gains current as the
+  diode's overdrive shrinks in the cold: 11% more at -20 C and 9.7% less at 85 C. The trim runs gave 20.4 ps at
+  ss_cold -20 C (code 17), 13.5 ps at 27 C and 27.5 ps at ff_hot 27 C (d0 1177 ps). The small low-threshold unit is
+  13% weaker than the old one at ss 27 C and 15% stronger at ff, though. At ss_cold 85 C code 0 opened at 1.65 ns,
+  anode_a0 stood at 88.8% of vdd at the next trigger of the code sweep, and the run measured nothing. The model bench
+  would have lost its unit current too, since it reads it from XMbase0 as an nfet_01v8.
+- **Third attempt: low-threshold units in the switched legs only (52e5934), not kept.** The 33 switched units and the
+  half leg became nfet_01v8_lvt 0.8/4.4, which stay within 4.2% of the old unit from ss to ff at 27 C and gain 13% at
+  -20 C. The 11 base units kept 0.7/1, so code 0 opens as before. The trim runs (`signoff sim signoff/meagate.toml
+  trim --corner C --at temp=T`) gave these errors in ps:
+
+  | corner | -20 C | 27 C | 85 C |
+  |---|---|---|---|
+  | ss_cold | 50.2 | 17.6 | 16.6 |
+  | tt | 28.1 | 2.2 | 29.5 |
+  | ff_hot | 17.0 | 1.4 | 20.4 |
+
+  d0 and d31 at 27 C were 1503 and 914 ps at ss, 1333 and 698 ps at tt, and 1285 and 605 ps at ff, against 1506 and
+  915, 1337 and 698, and 1287 and 610 ps at df848b2. The model bench at ss_cold (`signoff sim signoff/meagate.toml
+  model --corner ss_cold`) stopped on its unit check, though. The base unit's current during the starved ramp fell
+  6.5% from code 0 to code 16, against 1.8% at df848b2 in a copy of the block deck, so model_error was not measured.
+  The model also takes every unit at the base unit's current, and at ss these legs depart from it by +14% at -20 C
+  and -16% at 85 C. The attempt stays out until the model takes the base and leg currents apart.
 - **The search's openings are 11 to 19 ps later than the code sweep's at the same code at tt and ff.** The cause is
   not found.
 
