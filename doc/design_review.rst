@@ -103,9 +103,9 @@ reading (S1 to S4) were simulated on the first-cut circuit.
      - serious
      - off now follows pre_n's release, with the replica sense as an interlock; the senses are
        pulled high during precharge.
-     - row off_delay (at most 500 ps) on every opening of top; top and top_typ place a photon
-       100 ps after its own anode falls through 50%, inside that interval, and count an output more
-       than 1 ns after it as an error.
+     - row off_delay on every opening of top; top and top_typ place a photon inside that interval
+       and count an output more than 1 ns after it as an error. D3 moved the photon and the start of
+       off_delay to the anode's V_EX crossing, and the limit from 500 to 600 ps.
    * - S4
      - A hold-off of 3 ns passed every row, since no photon fell inside the hold-off.
      - serious
@@ -217,3 +217,77 @@ Review of the revised plan
      - serious
      - As C6; locked sample counts kept.
      - CI wall time in the README.
+
+Review of the corners, layout and model landing
+-----------------------------------------------
+
+The landed circuit was read block by block and its CI rerun in a clean clone; the plan's new parts (modes, the drawn
+tree and the cost) were read by a second reviewer (G1 to G5). The rows below are the ones this landing acts on; G1,
+G2, G4, G5 and D9 belong to the drawn tree and the modes, which are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - D1
+     - The clean-clone CI took 360 CPU minutes on 8 cores; on 2 cores it would not land.
+     - serious
+     - skew on the pixels and tree alone; the model's and trim's code decks on the opening path;
+       pixel_mc on one pixel; deadtime without the short re-arms; trapezoidal rule where no figure
+       moved; detect at a 50 ps largest step.
+     - The README's table of CPU minutes per bench and ``ci cpu time`` from @CIRUN@.
+   * - D2
+     - The model bench ran three ngspice processes at once on one scheduled core.
+     - serious
+     - Its decks, and trim's, run one after another.
+     - Every model and trim run in @CIRUN@; each prints cpu_seconds for itself and its children.
+   * - D3
+     - A photon at its anode's V_EX crossing came out 1.096 ns later at ss_cold.
+     - serious
+     - Wider sense boost pair, AOI21 pull-up, tree detection edge and off release path (935 ps at
+       ss_cold); the armed photon of top and top_typ sits at the crossing; off_delay is measured from
+       a0's crossing, its limit derived again as 1 ns less 390 ps from off to out at ss_cold and
+       10 ps of a0's lag: 600 ps.
+     - Rows function, function_typ and off_delay in @CIRUN@.
+   * - D4
+     - The co-simulated trim logic stops ngspice with a time reversal when the supply rings
+       (0.375 ns into a copy of edge_supply at tt).
+     - minor
+     - Only top, top_typ and the trim search co-simulate it; the other benches hold code 10000 on
+       the same standard cells.
+     - top, top_typ and trim in @CIRUN@ print the code and cal_done.
+   * - D5
+     - The macro had no supply network in any bench.
+     - minor
+     - edge_supply: 1 nH and 0.2 ohm in each rail, 50 pF on the die; no decoupling in the macro,
+       since most of the bounce is the anodes' discharge returning through vss; the datasheet gives
+       the network, the bounce and the peak current.
+     - Own row edge_supply at the three corners in @CIRUN@.
+   * - D6
+     - The datasheet said six trigger periods for a search, the README seven.
+     - minor
+     - Both say the eighth window end after cal, seven periods with cal inside a window.
+     - sar_bench counts the window ends to cal_done (SEARCH_ENDS = 8).
+   * - D7
+     - trim_error_temp missed with no recorded attempt.
+     - minor
+     - Three attempts recorded in the design notes (74.2, 20.4 and 50.2 ps at ss_cold -20 C); none
+       kept, since the second stopped the code sweep at ss_cold 85 C and the third the model bench.
+     - trim at ss_cold -20 C; the row stays in ``signoff/pending`` at 86.56 ps.
+   * - D8
+     - The timers left their bands over pixel_mc's samples without a pending row.
+     - serious
+     - window_mismatch and holdoff_mismatch stand in ``signoff/pending`` until the timers are
+       resized with the window width modes.
+     - pixel_mc's window_ns and holdoff_ns over its 40 samples in @CIRUN@.
+   * - G3
+     - The per-bench targets summed to the whole budget before the faults and named cuts already
+       taken.
+     - fatal
+     - As D1, with every run's CPU time measured and printed.
+     - As D1.
