@@ -174,8 +174,8 @@ def transistor_delays(work, vdd):
     for number, codes in enumerate(sweep_parts()):
         waves = waveform.read(work / f"codes{number}.txt")
         starts = trim.schedule(codes, SWEEP_FIRST, SWEEP_PERIOD)
-        measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"), waveform.signal(waves, "anode_a0"),
-                                       vdd, starts[1:])
+        measured = trim.opening_delays(waves["time"], waveform.signal(waves, "trig"),
+                                       waveform.signal(waves, "anode_a0"), vdd, starts[1:])
         delays.update(zip(codes[1:], measured))
     if sorted(delays) != list(range(CODES)):
         raise ModelError(f"the sweep measured {len(delays)} of the {CODES} codes")

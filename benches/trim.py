@@ -148,7 +148,8 @@ def whole_timing(waves, vdd, starts, codes, mark=("xdut.open", "rise")):
         set_moment = waveform.first_crossing(time, window, vdd / 2, "rise", moment - 1e-9, "window")
         close = waveform.first_crossing(time, window, vdd / 2, "fall", set_moment, "window")
         if set_moment > moment + 1e-9 or close > rise + WHOLE_PERIOD:
-            raise TrimError(f"the window after the trigger at {start * 1e9:.1f} ns did not follow {name} within its period")
+            raise TrimError(f"the window after the trigger at {start * 1e9:.1f} ns did not follow {name} "
+                            "within its period")
         halves.append(rise - start)
         marks.append(moment - rise)
         sets.append(set_moment - moment)
@@ -303,8 +304,8 @@ def run_codes(work, path, vdd, code, timing):
     deck = deck.replace("@SOURCES@", path_sources(sequence, starts, timing, vdd, reference=TARGET))
     simulate(work, "codes", deck.replace("@STOP@", f"{(starts[-1] + TAIL) * 1e9:.0f}n"))
     waves = waveform.read(work / "codes.txt")
-    delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"), vdd,
-                            starts[1:])
+    delays = opening_delays(waves["time"], waveform.signal(waves, "v(trig)"), waveform.signal(waves, "v(anode_a0)"),
+                            vdd, starts[1:])
     measured = {name: delay for name, delay in zip(CODE_ORDER[1:], delays) if name != "settle"}
     return {codes[name]: delay for name, delay in measured.items()}, waves, starts[CODE_ORDER.index("chosen")]
 

@@ -232,6 +232,46 @@ The notes below belong to the first-cut sequencer.
 - **The search's openings are 11 to 19 ps later than the code sweep's at the same code at tt and ff.** The cause is
   not found.
 
+### Code deck on the opening path
+
+The code deck runs on the same opening path as the model's sweep, with ref rising 1.00 ns after each trigger as in
+the search. The search deck saves no open, so the window is set against anode_a0's fall as the search's whole circuit
+set it, and each window closes as long before the next trigger as the search's did. A code more than two codes from
+the one before waits 20 ns, the others 10 ns. The search stays on the whole circuit with the trim logic acting.
+
+- **A 2 ns window moved code 6 by 5.3 ps at tt.** Its anode crosses 50% 21 ps before ref's, while the arbiter
+  decides. The arbiter's floating nodes (tail, slope_tail and slope_switch) still hold charge from the close before:
+  at the trigger they stood 64 to 135 mV apart between a close 17 ns and one 7 ns earlier, with the anode back at vdd
+  in both. Closing the window of the period before at the search's time brought code 6 to 1024.09 ps against
+  1024.22 ps on the whole circuit.
+- **The window's timing comes from the search at 27 C.** At -20 and 85 C the code deck sets and closes each window
+  as the search did at 27 C, while the whole circuit's window lasts longer at 85 C. `signoff sim signoff/meagate.toml
+  trim --corner ss_cold` on 76c384a, whose code deck times its windows as now, against the whole-circuit code deck of
+  4d98f18 (differences in ps, d0, d31, untrimmed, below, chosen, above): at -20 C +1.0, -1.1, -2.5, +1.3, +0.6, +1.5;
+  at 27 C +1.2, +3.8, +0.3, +0.6, +0.3, +3.7; at 85 C +5.6, +11.1, -2.1, +3.5, +7.1, +6.8. At 85 C the whole
+  circuit's anode stood at 1.481 V at code 31's trigger against 1.563 V on the opening path. error_ps went from 88.35
+  to 88.85 ps at -20 C, 17.64 to 17.89 ps at 27 C and 37.10 to 30.00 ps at 85 C, so trim_error holds as before and
+  the stretch row trim_error_temp still misses at -20 C only.
+
+Each code of the code deck at tt, 27 C, against the whole circuit (`signoff sim signoff/meagate.toml trim --corner tt
+--at temp=27`, whole circuit at 4d98f18 and rerun with the same decks on the tree of 55f5cf6 with an identical
+result, opening path at 55f5cf6 and again at ba32020 with an identical result):
+
+| Code | Role | Whole circuit (ps) | Opening path (ps) | Difference (ps) |
+|---|---|---|---|---|
+| 16 | untrimmed | 821.38 | 820.77 | -0.61 |
+| 0 | longest | 1338.12 | 1336.14 | -1.98 |
+| 31 | shortest | 697.63 | 697.79 | +0.16 |
+| 6 | below | 1024.22 | 1024.25 | +0.03 |
+| 7 | chosen | 1000.87 | 1000.96 | +0.09 |
+| 8 | above | 972.37 | 972.86 | +0.49 |
+
+Every code is within 2 ps, the longest one closest to it. The trim decks step at 50 ps, where code 0 comes out 5.4 ps
+earlier than in the model's 20 ps sweep. The search chose code 7 in both, error_ps is 0.96 ps against 0.87 ps,
+step_ps 28.11 against 28.51 ps and flip_ps 8.13 against 8.12 ps. One trim run at tt, 27 C, takes 293.0 CPU seconds
+(243.5 s in an earlier run of the same decks) against 421.2 s at 4d98f18 and 347.6 s for the same decks on the
+tree of 55f5cf6.
+
 ## Model
 
 - **The model's first opening was hidden.** Its event toggles were set in an initial block, and that change at time 0
@@ -288,12 +328,14 @@ The notes below belong to the first-cut sequencer.
 
 ### Code sweep on the opening path
 
-The sweep now runs on the opening path alone (`benches/opening_path.spice`): the trigger latch, the delay line, the
+The sweep runs on the opening path alone (`benches/opening_path.spice`): the trigger latch, the delay line, the
 sequencer, the eight pixels and the arbiter on anode_a0, with the macro's row wires, the forced code's standard cells
-and ref idle. The window comes from a source set after each open by the window-set delay that the block deck measures
-on the whole circuit at the same corner (open is fitted against code from the block deck's codes 0 and 16), and it
-closes as long before the next trigger as the whole circuit's window does. Hold-off and pre-arm idle low. The two
-transients run one after another. The failures on the way:
+and ref idle. Capacitors stand in for the bias block's gates on ibias, the timers' inputs and the tree's inputs. The
+window comes from a source that is set after each open by the delay that the block deck measures on the whole circuit
+at the same corner, with open fitted against code from the block deck's codes 0 and 16. It closes as long before the
+next trigger as the block deck's window does, because at a 20 ns period the anode at ss_cold is still recovering at
+the next trigger. Hold-off and pre-arm idle low. The first measured trigger of each transient waits 20 ns and the
+others 10 ns, and the two transients run one after another. The failures on the way:
 
 - **At a 10 ns period, code 0 opened 14.4 ps early at tt.** Its trigger came 10 ns after the first one, and ibias was
   still 1.7 mV high from the supply ramp and from the change from code 31, which lifts it by about 4.7 mV. With 14 ns
@@ -304,22 +346,30 @@ transients run one after another. The failures on the way:
   block's gates hold 306 of the 504 fF on ibias, so every code change and every opening kicked ibias twice as far. A
   305 fF capacitor stands in for them (306, 314 and 302 fF small-signal at tt, ss_cold and ff_hot), and open then
   agreed within 0.16 ps at codes 0, 8 and 16. The timers' inputs load open with 5 fF and trig_early with 2.6 fF, and a
-  tree input takes 8.5 fF, all from the charge each took in the macro at tt.
+  tree input takes 8.5 fF, each from the charge it took in the macro at tt.
 - **Every opening was still 1.1 ps early, because of the window source's breakpoints.** The window rises about 100 ps
   before anode_a0 reaches 50%, and the corners of a PWL edge cut the solver's step during the anode's fall. At a 5 ps
   largest step the two circuits agreed within 0.4 ps. The window's edges are now tanh curves with the timer's 57 and
-  44 ps, which set no breakpoint, and the two agree within 0.37 ps at 20 ps. The window's time hardly matters (50 ps
-  later moved each opening by 0.5 ps). A copy of the timer's output buffer driving window (-0.6 ps) and 8 kohm on
-  prearm, which dips to -0.11 V in the macro (+0.1 ps), were tried and dropped.
+  44 ps, which set no breakpoint, and the two agree within 0.37 ps at 20 ps. The window's set time hardly matters
+  (50 ps later moved each opening by 0.5 ps). A copy of the timer's output buffer driving window (-0.6 ps) and 8 kohm
+  on prearm, which dips to -0.11 V in the macro (+0.1 ps), were tried and dropped.
 - **Codes 16 to 18 came out 2.0 to 2.5 ps early in a single transient.** The whole-circuit sweep starts its second
   transient from the supply ramp at code 15, and an opening in the first periods after the ramp is about 1.3 ps later
-  than one in the middle of a sweep (codes 13 to 15 after a ramp came out 0.2 to 0.8 ps late, and 0.5 to 1.1 ps early in
-  the middle). The sweep keeps its two transients.
+  than one in the middle of a sweep (codes 13 to 15 after a ramp came out 0.2 to 0.8 ps late, and 0.5 to 1.1 ps early
+  in the middle). The sweep keeps its two transients.
+- **With the anodes back at vdd, model_error missed 15 ps at ss_cold.** At a 15 ns period with a 2 ns window, and a
+  28 ns period in the block deck, every anode was within 5 mV of vdd at its trigger and every code at tt agreed with
+  the whole circuit within 0.82 ps, but `signoff sim signoff/meagate.toml model --corner ss_cold` on 55f5cf6 gave
+  16.72 ps (code 6). At ss_cold an anode needs about 10 ns after its window closes to come within 1 mV of vdd, so at
+  the whole circuit's 20 ns period it still lacks 6 to 140 mV, and an opening moves by about 0.13 ps per mV: with
+  the anode back, code 0 opened in 1397.7 ps at ss_cold 85 C against 1372.1 ps in the whole-circuit trim deck. The
+  model's agreement at ss_cold therefore rests on the 20 ns period of its block deck, and the sweep keeps that
+  period's close-to-trigger time.
 
-Each code's delay on the opening path is the whole circuit's within 0.95 ps at tt (mean -0.05 ps). The whole circuit
-is `signoff sim signoff/meagate.toml model --corner tt` at commit 4d98f18, whose sweep decks are those of 0b765d4; the
-opening path is the same command on the working tree of commit 76c384a. cells/, model/, rtl/ and layout/ are the same
-at both commits.
+Each code's delay on the opening path is the whole circuit's within 0.95 ps at tt (mean -0.05 ps). The whole
+circuit is `signoff sim signoff/meagate.toml model --corner tt` at commit 4d98f18, whose sweep decks are those of
+0b765d4, rerun with the same decks on the tree of 76c384a with an identical result. The opening path is the same
+command at commit ba32020. cells/, model/, rtl/ and layout/ are the same at all three commits.
 
 | Code | Whole circuit (ps) | Opening path (ps) | Difference (ps) |
 |---|---|---|---|
@@ -356,8 +406,21 @@ at both commits.
 | 30 | 700.9 | 700.6 | -0.28 |
 | 31 | 695.3 | 695.3 | -0.02 |
 
-model_error at tt is 9.04 ps (worst code 4) against 9.38 ps on the whole circuit. One model run at tt takes 363.8 CPU
-seconds (user and system, `/usr/bin/time -v`) against 1111.6 s before, and every run starts one ngspice at a time.
+At ss_cold the opening path follows the whole circuit less closely (`signoff sim signoff/meagate.toml model --corner
+ss_cold`, the whole circuit with the decks of 0b765d4 on the tree of 55f5cf6, the opening path at ba32020). Codes 0
+and 16, each 20 ns after its transient's first trigger, agree within 1.2 ps, and codes 27 to 31, which the interlock
+holds, within 0.6 ps. The codes 10 ns apart come out 1.6 to 4.8 ps late. The block deck's window width is the mean of
+its codes 0 and 16, while the whole circuit's moves with the code before (by 0.26 ns at tt), and the anode is still
+climbing at the trigger. The solver's own scatter at ss_cold is of the same size: the same deck stopped at 60 ns
+instead of 180 ns opened code 0 in 1671.5 ps instead of 1667.5 ps. model_error at ss_cold is 13.69 ps (code 6)
+against 9.28 ps on the whole circuit, in 566.6 CPU seconds against 1182.1 s. At ff_hot it is 6.56 ps (code 6), in
+420.7 CPU seconds, and the whole circuit was not rerun there.
+
+model_error at tt is 9.04 ps (worst code 4) against 9.38 ps on the whole circuit. One model run at tt takes 495.7
+CPU seconds at ba32020 (user and system, `/usr/bin/time -v`), and 363.8 s for an earlier run of the same sweep, against
+1111.6 s at 4d98f18 and 1172.7 s for the same decks on the tree of 76c384a. Every run starts one ngspice at a time.
+The short-leg fault still fails the row: on a patched copy of ba32020, `signoff sim signoff/meagate.toml model
+--corner tt` gave error_ps 34.30 ps (worst code 8).
 
 ## Trim logic and its flow
 
