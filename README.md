@@ -118,20 +118,20 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 Every binding row that is missed, and every part not built yet, is listed in `signoff/pending` with its best figure,
 and CI prints that list. In short:
 
-- Over pixel_mc's 40 mismatch samples at ss_cold, photon to re-armed runs up to 9.72 ns and off_delay up to 504 ps,
-  against the 9.5 ns and 500 ps that hold at the nominal corners (rows rearm and off_delay). The delay line's own
-  bias diode sets about 0.20 ns of the hold-off's 0.27 ns sigma, which leaves no room at 3 sigma between a hold-off
-  of at least 7.2 ns at every corner and a re-arm within 9.5 ns.
-- doc/crossed_corners.md is the record of `make crossed` on c120af1, before the timers followed the supply at the
-  slow, cold corner. With that change, the hold-off at the crossed corner ss 1.98 V -20 C is 7.286 ns in a run of
-  the top bench alone at that corner (doc/design_notes.md); the whole record has not been rerun.
-- CI takes 46.5 minutes (the run of e16c441), over the 45 minutes allowed. The whole-circuit run top_typ is the
-  last of the spec stage, and the model bench, whose decks need 20 ps steps to hold 15 ps, is rerun for its planted
-  fault.
-- The trimmed error over temperature (a stretch row) misses 60 ps at the temperature ends, and the local step at
-  1.00 ns is above 30 ps at ff_hot.
-- With the keeper at ff_hot, the worst anode is about 50 mV above ground when off is released, at the edge of the
-  plan's 50 mV.
+- Over pixel_mc's 40 mismatch samples at ss_cold, the window and hold-off leave the plan's bands and photon to
+  re-armed passes 9.5 ns in some samples, although the rows window, holdoff and rearm hold at the nominal corners.
+  A timer's mismatch sigma is 3 to 4% where about 1.5% is needed; the timers are resized with the window width
+  modes.
+- The trimmed error over temperature (a stretch row) misses 60 ps at -20 C (86.6 ps at ss_cold). Three attempts on
+  the delay line's drift are recorded in `doc/design_notes.md`, and none is kept. The local step at 1.00 ns is above
+  30 ps at ff_hot.
+- The tree is not drawn yet, so the skew runs on the tree's schematic with estimated branch loads, and the SPAD enable
+  and window width modes of the plan are not built.
+- doc/crossed_corners.md is the record of `make crossed` on c120af1. The timers and the detection path have changed
+  since, and the whole record has not been rerun.
+- At ff_hot the anodes are still finishing their fall under kick when off is released (about 86 mV above ground),
+  above the plan's 50 mV, which is about the keeper's slow tail. Behind bond wires (edge_supply) off's margin over the
+  slowest sense narrows to 9 ps at ff_hot.
 
 ## Use
 
@@ -168,7 +168,7 @@ miss is listed in `signoff/pending`.
 | tb/ | the trim logic's self-checking bench around the model, its reset test and the short-trigger record |
 | flow/ | the trim logic's configuration and constraints for the stock OpenROAD flow, and the script that runs it |
 | layout/ | `pixel.py`, the KLayout script that draws the pixel |
-| benches/ | ngspice decks, the SPAD bench model, and the trim, model and logic command benches |
+| benches/ | ngspice decks, the SPAD bench model, the supply networks, the opening path of the code decks, and the trim, model and logic command benches |
 | measure/ | edge, skew, dead-time, droop and outcome measurements on the decks' waveforms |
 | signoff/ | the configurations of the whole circuit and of the drawn pixel, the locked limits and the pending list |
 | crossed/ | the crossed corners, run outside CI, and the script that writes their record |
