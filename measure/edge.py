@@ -2,14 +2,17 @@
 
 import numpy as np
 
-from .waveform import SIDES, anode, first_crossing, node, post, read, run_folder, signal, supply
+from .waveform import SIDES, anode, crossings, first_crossing, node, post, read, run_folder, signal, supply
 
 
 def fall_time(time, value, vdd, start):
-    """20 to 80% fall time of the first fall after start."""
+    """20 to 80% fall time of the first fall after start.
+
+    An anode that falls through 80% but stalls above 20% for the rest of the run has a fall time longer than what is
+    left of the run, and that is returned: it fails the edge's limit instead of leaving the row unmeasured."""
     upper = first_crossing(time, value, 0.8 * vdd, "fall", start)
-    lower = first_crossing(time, value, 0.2 * vdd, "fall", upper)
-    return lower - upper
+    lower = crossings(time, value, 0.2 * vdd, "fall", upper)
+    return (lower[0] if lower else time[-1]) - upper
 
 
 def off_margin(waves, vdd, start):

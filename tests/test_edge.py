@@ -29,6 +29,17 @@ def test_worst_fall_is_found_wherever_it_is(tmp_path, slow):
     assert values["worst_anode"] == SIDES.index(slow)
 
 
+@pytest.mark.parametrize("stalled", [(0, "a"), (7, "b")])
+def test_anode_stalled_above_20_percent_reads_the_rest_of_the_run(tmp_path, stalled):
+    waves = group(tmp_path)
+    name = f"v(anode_{stalled[1]}{stalled[0]})"
+    waves[name] = np.maximum(waves[name], 0.3 * VDD)
+    values = edge.figures(waves, VDD)
+    # 80% at 1.0608 ns on a 300 ps fall from 1.805 V at 1.0 ns, and the run ends at 4 ns
+    assert values["fall_ps"] == pytest.approx(4000 - 1060.8, abs=2)
+    assert values["worst_anode"] == SIDES.index(stalled)
+
+
 def test_rising_anodes_are_no_fall(tmp_path):
     with pytest.raises(WaveformError):
         edge.figures(group(tmp_path, rising=True), VDD)

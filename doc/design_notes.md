@@ -736,4 +736,19 @@ The short-leg fault still fails the row: on a patched copy of ba32020, `signoff 
   each transient (codes 8 and 24), after a single unmeasured period from power-up, moved code 8 by 5 ps at ss_cold
   (model_error 13.89 ps against 9.28 ps). The sweep stays in two transients. Both runs take longer than the 45
   minutes that CI is allowed.
-
+- **The trapezoidal rule is kept only where no figure moved by more than 2 ps.** edge at tt took 36.4 CPU seconds on
+  trap against 42.9 on gear, and fall_ps and off_margin_ps moved by at most 0.8 ps at the three corners, so edge runs
+  on trap; power took 6% less with 0.05% on its figure, so it does too. droop moved held_ns by 12.5 ps, deadtime moved
+  dead_ps by 3.6 ps and open_0_long_ps by 19 ps in one sample at tt, the model's decks came out no faster with
+  model_error 0.7 ps lower, and the trim search on trap never reset its co-simulated logic and ran every trial at
+  code 0. Those stay on gear. A 100 ps largest step saved 1.5% on top and 8% on pixel_mc, and moved a hold-off by
+  2.4 ps, so they stay at 50 ps: the SPAD models' events, not the idle steps, set their time.
+- **Every run now prints its own CPU time.** A deck's last control block (benches/cpu_time.spice) prints ngspice's user
+  and system ticks, and a command bench prints cpu_seconds for itself and the processes it started, so
+  doc/cpu_table.py gives CPU minutes per bench instead of the time between a run's first and last files.
+- **The narrow_pulldown fault left anode_edge unmeasured at ss_cold in the clean-clone CI run of ad69b65.** With the
+  pull-down at 0.42 um, kick ended while the anodes stood near 0.33 V, and they stayed there to the end of the run,
+  one of them just above 20% of vdd, so the edge measurement stopped with an error and signoff could not count the
+  fault as caught (tt and ff_hot read 2274 and 1365 ps). Why the keeper does not pull them lower is not found; the
+  faulty layout passes LVS. An anode that passes 80% but never 20% now reads the rest of the run as its fall time,
+  2731 ps on that run's ss_cold waveforms, which fails the edge's limit as the fault should.
