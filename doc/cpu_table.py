@@ -2,7 +2,7 @@
 
 A deck prints ngspice's own time as "cpu_ticks USER:SYSTEM" (benches/cpu_time.spice), and a command bench prints
 "cpu_seconds = S" for itself and every process that it started. A run folder is one holding run.log or command.log;
-its bench is the folder under "spec", and anything before "spec" (a planted fault's rerun) is named beside it."""
+its bench is the folder under "spec", and a planted fault's rerun is named beside it."""
 
 import os
 import re
@@ -37,7 +37,7 @@ def runs(top):
         if "spec" not in parts or len(parts) < parts.index("spec") + 2:
             continue
         where = parts.index("spec")
-        label = parts[where + 1] + "".join(f" ({part})" for part in parts[:where])
+        label = parts[where + 1] + (f", fault {parts[1]}" if parts[0] == "faults" and where > 1 else "")
         found.setdefault(label, {})[log.parent] = None
     if not found:
         raise SystemExit(f"{top}: no run folder under a spec folder")

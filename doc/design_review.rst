@@ -240,12 +240,12 @@ G2, G4, G5 and D9 belong to the drawn tree and the modes, which are listed in ``
      - skew on the pixels and tree alone; the model's and trim's code decks on the opening path;
        pixel_mc on one pixel; deadtime without the short re-arms; trapezoidal rule where no figure
        moved; detect at a 50 ps largest step.
-     - The README's table of CPU minutes per bench and ``ci cpu time`` from @CIRUN@.
+     - The README's table of CPU minutes per bench and ``ci cpu time`` from the clean-clone CI run of 4399a10.
    * - D2
      - The model bench ran three ngspice processes at once on one scheduled core.
      - serious
      - Its decks, and trim's, run one after another.
-     - Every model and trim run in @CIRUN@; each prints cpu_seconds for itself and its children.
+     - Every model and trim run in the clean-clone CI run of 4399a10; each prints cpu_seconds for itself and its children.
    * - D3
      - A photon at its anode's V_EX crossing came out 1.096 ns later at ss_cold.
      - serious
@@ -253,21 +253,21 @@ G2, G4, G5 and D9 belong to the drawn tree and the modes, which are listed in ``
        ss_cold); the armed photon of top and top_typ sits at the crossing; off_delay is measured from
        a0's crossing, its limit derived again as 1 ns less 390 ps from off to out at ss_cold and
        10 ps of a0's lag: 600 ps.
-     - Rows function, function_typ and off_delay in @CIRUN@.
+     - Rows function, function_typ and off_delay in the clean-clone CI run of 4399a10.
    * - D4
      - The co-simulated trim logic stops ngspice with a time reversal when the supply rings
        (0.375 ns into a copy of edge_supply at tt).
      - minor
      - Only top, top_typ and the trim search co-simulate it; the other benches hold code 10000 on
        the same standard cells.
-     - top, top_typ and trim in @CIRUN@ print the code and cal_done.
+     - top, top_typ and trim in the clean-clone CI run of 4399a10 print the code and cal_done.
    * - D5
      - The macro had no supply network in any bench.
      - minor
      - edge_supply: 1 nH and 0.2 ohm in each rail, 50 pF on the die; no decoupling in the macro,
        since most of the bounce is the anodes' discharge returning through vss; the datasheet gives
        the network, the bounce and the peak current.
-     - Own row edge_supply at the three corners in @CIRUN@.
+     - Own row edge_supply at the three corners in the clean-clone CI run of 4399a10.
    * - D6
      - The datasheet said six trigger periods for a search, the README seven.
      - minor
@@ -284,7 +284,7 @@ G2, G4, G5 and D9 belong to the drawn tree and the modes, which are listed in ``
      - serious
      - window_mismatch and holdoff_mismatch stand in ``signoff/pending`` until the timers are
        resized with the window width modes.
-     - pixel_mc's window_ns and holdoff_ns over its 40 samples in @CIRUN@.
+     - pixel_mc's window_ns and holdoff_ns over its 40 samples in the clean-clone CI run of 4399a10.
    * - G3
      - The per-bench targets summed to the whole budget before the faults and named cuts already
        taken.

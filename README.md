@@ -25,21 +25,21 @@ trig ─► trigger latch ─┬─► delay_line (5-bit trim) ─► open ─�
 ## Results
 
 <!-- results from signoff -->
-From the spec/table.md of the clean-clone CI run of commit e16c441 on 2026-12-20 (`.ci/run` with an empty HOME, exit 0, 93 tests passed, SIGNOFF PASS for meagate with its three planted faults caught, and SIGNOFF PASS for the drawn pixel with its layout fault caught). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is in the pixel's table of the same run. The logic rows come from the RTL in Icarus and from the routed trim logic. The model rows compare the model with the schematic.
+From the spec/table.md of the clean-clone CI run of commit 4399a10 on 2026-12-21 (`.ci/run` with an empty HOME, exit 0, 132 tests passed, SIGNOFF PASS for meagate with its three planted faults caught, and SIGNOFF PASS for the drawn pixel with its layout fault caught). signoff writes "on the schematic" for a row whenever a block of its bench has no layout: in every bench that instantiates the pixel, the pixel is simulated from its extracted netlist (capacitance only), and the other blocks from their schematics with estimated wire loads. The drawn pixel's own row, pixel_edge, is in the pixel's table of the same run. The logic rows come from the RTL in Icarus and from the routed trim logic. The model rows compare the model with the schematic. The skew is taken on the eight pixels and the tree alone, and the model's and trim's code sweeps on the opening path alone.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.5 | ps | ss_cold | 183.42 | 235.5 | met on the schematic |
-| Gate-on anode edge at typical (stretch) | at most 350 | 203.46 | ps | tt | 203.46 | 203.46 | met on the schematic (stretch) |
-| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 50.054 | ps | ff_hot, 3sigma of 30 samples | 50.054 | 184.72 | met on the schematic |
-| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.9505 | mV | ff_hot | 5.9505 | 5.9505 | met on the schematic |
-| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.299 | ps | tt | 11.383 | 12.299 | met on the schematic |
+| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 236.5 | ps | ss_cold | 185.04 | 236.5 | met on the schematic |
+| Gate-on anode edge at typical (stretch) | at most 350 | 204.84 | ps | tt | 204.84 | 204.84 | met on the schematic (stretch) |
+| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 49.547 | ps | ff_hot, 3sigma of 30 samples | 49.547 | 184.41 | met on the schematic |
+| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.6622 | mV | ff_hot | 5.6622 | 5.6622 | met on the schematic |
+| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.976 | ps | ss_cold | 10.596 | 12.976 | met on the schematic |
 | Photons detected of two: one in the window, one after the hold-off (every sample) | at least 2 | 2 |  | ss_cold sample 1 | 2 | 2 | met on the schematic |
-| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 17.637 | ps | ss_cold temp=27 | 0.34488 | 17.637 | met on the schematic |
-| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 88.35 | ps | ss_cold temp=-20 | 37.1 | 88.35 | missed on the schematic (stretch) |
-| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 866.86 | ps | tt temp=-20 | 719.03 | 1040.2 | measured on the schematic (stretch) |
-| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0815 | mW | tt | 1.0815 | 1.0815 | met on the schematic |
-| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | 8.4738 | 9.3752 | met on the schematic |
+| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 21.103 | ps | ss_cold temp=27 | 1.0784 | 21.103 | met on the schematic |
+| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 86.692 | ps | ss_cold temp=-20 | 27.646 | 86.692 | missed on the schematic (stretch) |
+| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 865.58 | ps | tt temp=-20 | 720.45 | 1037.1 | measured on the schematic (stretch) |
+| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0949 | mW | tt | 1.0949 | 1.0949 | met on the schematic |
+| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 13.86 | ps | ss_cold | 6.6088 | 13.86 | met on the schematic |
 | Whole circuit, long run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Whole circuit, short run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 | Self-checking bench of the trim search around the model: failed checks | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -47,11 +47,13 @@ From the spec/table.md of the clean-clone CI run of commit e16c441 on 2026-12-20
 | Routing, DRC and antenna violations of the trim logic's OpenROAD run | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Worst setup slack at the slow corner, 5% derate | at least 0 | 2.386 | ns | tt | 2.386 | 2.386 | met |
 | Worst hold slack at the fast corner, 5% derate | at least 0 | 0.18 | ns | tt | 0.18 | 0.18 | met |
-| Every window of the short whole-circuit run | at least 11, at most 13 | 12.702 | ns | ff_hot | 12.192 | 12.702 | met on the schematic |
-| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2766 | ns | ss_cold | 7.2766 | 7.7839 | met on the schematic |
-| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.2889 | ns | ss_cold | 8.6583 | 9.2889 | met on the schematic |
-| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.19 | ps | ss_cold | 246.54 | 471.19 | met on the schematic |
-| Model against transistors at tt alone, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | 9.3752 | 9.3752 | met on the schematic |
+| Every window of the short whole-circuit run | at least 11, at most 13 | 12.702 | ns | ff_hot | 12.19 | 12.702 | met on the schematic |
+| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2732 | ns | ss_cold | 7.2732 | 7.7838 | met on the schematic |
+| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.3055 | ns | ss_cold | 8.5828 | 9.3055 | met on the schematic |
+| anode_a0 through V_EX (armed) to off released, every opening of the short whole-circuit run | at most 600 | 558 | ps | ss_cold | 283.87 | 558 | met on the schematic |
+| Longest time with precharge and release both on, re-arms cut short 1 ns to 50 ps after the hold-off, nominal devices | at most 0 | 0 | ps | tt | 0 | 0 | met on the schematic |
+| Model against transistors at tt alone, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3225 | ps | tt | 9.3225 | 9.3225 | met on the schematic |
+| Gate-on anode edge, 20 to 80%, worst of the 16 anodes, rails behind bond wires and 50 pF of decoupling | at most 500 | 259.21 | ps | ss_cold | 201.45 | 259.21 | met on the schematic |
 | A SPAD of 1 mA peak avalanche current, one photon after off's release, reported on out within 1 ns | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
 <!-- end of results -->
 
@@ -64,25 +66,32 @@ The two plots are drawn by `doc/plots.py` (it needs matplotlib) from the wavefor
 ## Simulation time
 
 <!-- minutes from signoff -->
-The same CI run took 2790 s of wall time on 8 cores, alone on the machine, over the 45 minutes allowed (signoff/pending, ci_time): 2401 s in the spec stage and 348 s in the fault stage. A run's minutes are the time from its first file to its last, one ngspice thread a run, except model, which runs its block deck and two sweep transients side by side; sar_flow, sar_bench and sar_reset run OpenROAD and Icarus instead.
+The same CI run took 2182 s of wall time on 8 cores, alone on the machine, and 189.8 CPU minutes in all (user plus system time of `.ci/run`, every process counted, from bash's times): 1662 s in meagate's spec stage, 468 s in its fault stage, and the rest in the tests, the build and the drawn pixel's configuration. Each run's CPU time is ngspice's own (printed by benches/cpu_time.spice) or, for a command bench, that of the command and every process it started; the longest run is top_typ at 12.1 minutes. `doc/cpu_table.py` makes the table from the run's folders.
 
-| Bench | Runs | Minutes in all | Longest run |
-|---|---|---|---|
-| deadtime | 90 | 71.4 | 1.0 |
-| detect | 3 | 4.3 | 1.7 |
-| droop | 1 | 0.8 | 0.8 |
-| edge | 3 | 1.7 | 0.6 |
-| model | 3 | 33.1 | 11.3 |
-| pixel_mc | 40 | 42.3 | 1.2 |
-| power | 1 | 4.6 | 4.6 |
-| sar_bench | 1 | 0.0 | 0.0 |
-| sar_flow | 1 | 3.6 | 3.6 |
-| sar_reset | 1 | 0.0 | 0.0 |
-| skew | 3 | 35.2 | 12.0 |
-| top | 3 | 12.7 | 4.4 |
-| top_typ | 1 | 12.0 | 12.0 |
-| trim | 9 | 63.8 | 9.9 |
-| all | | 285.4 | |
+| Configuration | Bench | Runs | CPU minutes in all | Longest run |
+|---|---|---|---|---|
+| meagate | deadtime | 90 | 47.3 | 0.6 |
+| meagate | detect | 3 | 2.2 | 0.8 |
+| meagate | droop | 1 | 0.8 | 0.8 |
+| meagate | edge | 3 | 1.6 | 0.6 |
+| meagate | edge, fault narrow_pulldown | 3 | 1.9 | 0.7 |
+| meagate | edge_supply | 3 | 2.0 | 0.7 |
+| meagate | model | 3 | 21.6 | 7.3 |
+| meagate | model, fault short_leg | 1 | 7.7 | 7.7 |
+| meagate | overlap | 3 | 0.6 | 0.2 |
+| meagate | pixel_mc | 40 | 24.1 | 0.7 |
+| meagate | power | 1 | 2.3 | 2.3 |
+| meagate | sar_bench | 1 | 0.0 | 0.0 |
+| meagate | sar_bench, fault early_rounding | 1 | 0.0 | 0.0 |
+| meagate | sar_flow | 1 | 3.5 | 3.5 |
+| meagate | sar_reset | 1 | 0.0 | 0.0 |
+| meagate | skew | 3 | 6.8 | 2.3 |
+| meagate | top | 3 | 9.0 | 3.1 |
+| meagate | top_typ | 1 | 12.1 | 12.1 |
+| meagate | trim | 9 | 43.1 | 4.9 |
+| pixel | pixel_edge | 3 | 0.0 | 0.0 |
+| benches | | | 186.8 | |
+| all, `.ci/run` | | | 189.8 | |
 <!-- end of minutes -->
 
 ## Ports

@@ -73,7 +73,9 @@ pd holds each anode.
 
 Detection. An avalanche lifts its anode toward the excess bias against the keeper's few tens of uA and quenches on
 the SPAD's own capacitance. The sense trips, the NOR tree passes the first edge to out, and the hold-off starts.
-A photon that arrives before off falls is reported when off falls.
+A SPAD is armed once its anode falls through the excess bias, and a photon that arrives before off falls is reported
+when off falls. A photon at the arming instant reaches out within 936 ps at ss_cold, 622 ps at tt and 499 ps at ff_hot
+(top in the clean-clone CI run of 4399a10).
 
 Close. At the window's end or on a detection, off rises first, pd and kick fall, and after the dead time rel rises,
 so the pull-up gates are discharged and the anodes rise to vdd. rel falls again once the gates are low.
@@ -86,21 +88,21 @@ At the hold-off's end only pd and kick rise, and the group is armed again if the
 ## Results
 
 <!-- results from signoff -->
-From the clean-clone CI run of commit e16c441 on 2026-12-20 (SIGNOFF PASS for meagate and for the drawn pixel).
+From the clean-clone CI run of commit 4399a10 on 2026-12-21 (SIGNOFF PASS for meagate and for the drawn pixel).
 
 | Row | Limit | Worst | Unit | Where | From | Status |
 |---|---|---|---|---|---|---|
-| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 235.5 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
-| Gate-on anode edge at typical (stretch) | at most 350 | 203.46 | ps | tt | schematic, pixel extracted | met on the schematic (stretch) |
-| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 50.054 | ps | ff_hot, 3sigma of 30 samples | schematic, pixel extracted | met on the schematic |
-| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.9505 | mV | ff_hot | schematic, pixel extracted | met on the schematic |
-| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.299 | ps | tt | schematic, pixel extracted | met on the schematic |
+| Gate-on anode edge, 20 to 80%, worst of the 16 anodes | at most 500 | 236.5 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
+| Gate-on anode edge at typical (stretch) | at most 350 | 204.84 | ps | tt | schematic, pixel extracted | met on the schematic (stretch) |
+| Dead time with both driver devices off, mean minus three sigma of mismatch, schematic | at least 40 | 49.547 | ps | ff_hot, 3sigma of 30 samples | schematic, pixel extracted | met on the schematic |
+| Held pull-up gate droop over the window, worst of the 16 drivers | at most 100 | 5.6622 | mV | ff_hot | schematic, pixel extracted | met on the schematic |
+| Detection-to-output skew over the 16 SPADs of the eight pixel positions, nominal devices | at most 40 | 12.976 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
 | Photons detected of two: one in the window, one after the hold-off (every sample) | at least 2 | 2 |  | ss_cold sample 1 | schematic, pixel extracted | met on the schematic |
-| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 17.637 | ps | ss_cold temp=27 | schematic, pixel extracted | met on the schematic |
-| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 88.35 | ps | ss_cold temp=-20 | schematic, pixel extracted | missed on the schematic (stretch) |
-| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 866.86 | ps | tt temp=-20 | schematic, pixel extracted | measured on the schematic (stretch) |
-| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0815 | mW | tt | schematic, pixel extracted | met on the schematic |
-| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | model against the schematic | met on the schematic |
+| Gate-opening delay error from 1.00 ns after trim at 27 C | at most 35 | 21.103 | ps | ss_cold temp=27 | schematic, pixel extracted | met on the schematic |
+| Error at -20 C and 85 C with the code trimmed at 27 C (stretch) | at most 60 | 86.692 | ps | ss_cold temp=-20 | schematic, pixel extracted | missed on the schematic (stretch) |
+| Gate-opening delay at the mid code before trim, reported for its spread | no limit | 865.58 | ps | tt temp=-20 | schematic, pixel extracted | measured on the schematic (stretch) |
+| Supply power with 40 MHz triggers and no detections | at most 1.5 | 1.0949 | mW | tt | schematic, pixel extracted | met on the schematic |
+| Model against transistors, gate-opening delay, worst of the 32 trim codes | at most 15 | 13.86 | ps | ss_cold | model against the schematic | met on the schematic |
 | Whole circuit, long run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | schematic, pixel extracted | met on the schematic |
 | Whole circuit, short run: windows whose outcome differs from the expected one | at most 0 | 0 |  | tt | schematic, pixel extracted | met on the schematic |
 | Self-checking bench of the trim search around the model: failed checks | at most 0 | 0 |  | tt | RTL in Icarus, around the model | met |
@@ -109,12 +111,14 @@ From the clean-clone CI run of commit e16c441 on 2026-12-20 (SIGNOFF PASS for me
 | Worst setup slack at the slow corner, 5% derate | at least 0 | 2.386 | ns | tt | routed logic | met |
 | Worst hold slack at the fast corner, 5% derate | at least 0 | 0.18 | ns | tt | routed logic | met |
 | Every window of the short whole-circuit run | at least 11, at most 13 | 12.702 | ns | ff_hot | schematic, pixel extracted | met on the schematic |
-| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2766 | ns | ss_cold | schematic, pixel extracted | met on the schematic |
-| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.2889 | ns | ss_cold | schematic, pixel extracted | met on the schematic |
-| anode_a0 at 50% to off released, every opening of the short whole-circuit run | at most 500 | 471.19 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
-| Model against transistors at tt alone, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3752 | ps | tt | model against the schematic | met on the schematic |
+| Every hold-off of the short whole-circuit run | at least 7.2 | 7.2732 | ns | ss_cold | schematic, pixel extracted | met on the schematic |
+| Photon to re-armed (off released after the re-arm), short whole-circuit run | at most 9.5 | 9.3055 | ns | ss_cold | schematic, pixel extracted | met on the schematic |
+| anode_a0 through V_EX (armed) to off released, every opening of the short whole-circuit run | at most 600 | 558 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
+| Longest time with precharge and release both on, re-arms cut short 1 ns to 50 ps after the hold-off, nominal devices | at most 0 | 0 | ps | tt | schematic, pixel extracted | met on the schematic |
+| Model against transistors at tt alone, gate-opening delay, worst of the 32 trim codes | at most 15 | 9.3225 | ps | tt | model against the schematic | met on the schematic |
+| Gate-on anode edge, 20 to 80%, worst of the 16 anodes, rails behind bond wires and 50 pF of decoupling | at most 500 | 259.21 | ps | ss_cold | schematic, pixel extracted | met on the schematic |
 | A SPAD of 1 mA peak avalanche current, one photon after off's release, reported on out within 1 ns | at least 1 | 1 |  | tt | schematic, pixel extracted | met on the schematic |
-| Gate-on anode edge of the drawn pixel alone, 20 to 80%, worse of its two anodes, extracted | at most 500 | 217.41 | ps | ss_cold | extracted layout | met |
+| Gate-on anode edge of the drawn pixel alone, 20 to 80%, worse of its two anodes, extracted | at most 500 | 218.62 | ps | ss_cold | extracted layout | met |
 <!-- end of results -->
 
 The logic rows are held once and signoff tables them at tt. The trim logic's setup slack is timed at the slow
@@ -141,4 +145,6 @@ eight times the bias, with ref idle, and compares all 32 codes with the transist
 
 ![Pixel layout](pixel_layout.png)
 
-The pixel is 43.1 by 14.3 um, its two drivers and senses mirrored about the AOI21 on its axis.
+The pixel is 43.1 by 14.3 um, its two drivers and senses mirrored about the AOI21 on its axis. The skew per SPAD is
+taken on the eight pixels and the tree alone, with the sequencer's output stages driven from sources and ref pulsing
+as in calibration; anode_a0 comes out 11 to 13 ps after the other fifteen because it carries the arbiter's inputs.

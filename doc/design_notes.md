@@ -752,3 +752,12 @@ The short-leg fault still fails the row: on a patched copy of ba32020, `signoff 
   fault as caught (tt and ff_hot read 2274 and 1365 ps). Why the keeper does not pull them lower is not found; the
   faulty layout passes LVS. An anode that passes 80% but never 20% now reads the rest of the run as its fall time,
   2731 ps on that run's ss_cold waveforms, which fails the edge's limit as the fault should.
+- **CI within 200 CPU minutes.** The clean-clone CI run of 9f39f78 took 360 CPU minutes. Three attempts, each in
+  CI or on one bench: the benches rebuilt (skew on the eight pixels and the tree alone, 35 to 7 minutes; the model's
+  and trim's code decks on the opening path with one ngspice at a time, trim 64 to 43 and model 22; pixel_mc on one
+  pixel, 42 to 24; deadtime without its short re-arms, 71 to 47, with a 0.6-minute overlap bench); the trapezoidal
+  rule on edge and power; detect at a 50 ps largest step. The clean-clone CI run of ad69b65 took 204 CPU minutes with
+  its narrow_pulldown fault unmeasured at ss_cold, and that of 4399a10 took 189.8 CPU minutes (2182 s of wall time on
+  8 cores, user plus system time of `.ci/run`); its longest run is top_typ at 12.1 minutes. The trim search, run on
+  the whole circuit with the logic acting in each of trim's nine runs, is the largest part left, about 4 of each run's
+  5 minutes.
