@@ -291,3 +291,22 @@ G2, G4, G5 and D9 belong to the drawn tree and the modes, which are listed in ``
      - fatal
      - As D1, with every run's CPU time measured and printed.
      - As D1.
+
+Reading of the operating conditions
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - P1
+     - The documents gave the first trigger 11 ns after power-up without saying ibias must be settled
+       first, and never said a trimmed code holds only at its search's supply.
+     - minor
+     - Datasheet: both conditions; README: the power-up one.
+     - None; documents only.

@@ -34,13 +34,20 @@ standard cells.
 | Supply | 1.62 to 1.98 V |
 | Temperature | -20 to 85 C |
 | Trigger period | 25 ns (40 MHz) |
-| First trigger after power-up | at least 11 ns after the supply reaches 1.62 V |
+| First trigger after power-up | at least 11 ns after the supply reaches 1.62 V, with the 10 uA on ibias flowing and ibias settled before the supply ramps |
 | SPAD excess bias | 1.5 V, any avalanche current from 1 mA peak up |
 
-The trim is done at 27 C. A search ends with cal_done at the eighth window end after cal rises: the end that
-samples cal, the start, five bit trials and the rounding trial. With cal rising inside a window, as in the benches,
-that is seven trigger periods after cal, and with cal rising between a window's end and the next trigger, eight. out
-may pulse once while the supply ramps below 1.62 V.
+Every bench here meets that condition: its bias current source is on from the start of the run, so the operating point
+already carries it. When the bias current starts with the supply, the first triggers after power-up can open late,
+keep a long window or be lost until ibias has settled. No bench here measures that settling, so start a trim search
+only once ibias has settled.
+
+The trim is done at 27 C. The code holds at the supply and temperature of its search, so run a search again when the
+supply moves. The untrimmed delay moves with the supply far more than the trimmed error may: at code 16, tt, -20 C it
+is 971 ps at 1.62 V and 816 ps at 1.98 V (doc/untrimmed_spread.md, made at ddd2c30). A search ends with cal_done at
+the eighth window end after cal rises: the end that samples cal, the start, five bit trials and the rounding trial.
+With cal rising inside a window, as in the benches, that is seven trigger periods after cal, and with cal rising
+between a window's end and the next trigger, eight. out may pulse once while the supply ramps below 1.62 V.
 
 ## Supply
 
