@@ -113,10 +113,10 @@ The benches drive trig and ref through 50 ohm with 100 ps edges at 40 MHz.
 ## Operating conditions
 
 - The first trigger after power-up comes at least 11 ns after the supply reaches 1.62 V, with the 10 uA on ibias
-  flowing and ibias settled before the supply ramps. Every bench here gives that: its bias current source is on from
-  the start of the run, so the operating point already carries it. When the bias current starts with the supply, the
-  first triggers after power-up can open late, keep a long window or be lost until ibias has settled. No bench here
-  measures that settling, so start a trim search only once ibias has settled.
+  flowing and ibias settled before the supply ramps. Every bench here that drives ibias gives that: its source is on
+  from the start of the run, so the operating point already carries it. When the bias current starts with the supply,
+  the first triggers after power-up can open late, keep a long window or be lost until ibias has settled. No bench
+  here measures that settling, so start a trim search only once ibias has settled.
 - out may pulse once while the supply ramps below 1.62 V. The benches judge out from the moment the supply reaches
   1.62 V and print the earlier pulses as `ramp_outputs`.
 - The code resets to 10000 while rst_n is low. The benches hold rst_n low until 20 ns after the supply has settled,

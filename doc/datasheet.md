@@ -37,10 +37,10 @@ standard cells.
 | First trigger after power-up | at least 11 ns after the supply reaches 1.62 V, with the 10 uA on ibias flowing and ibias settled before the supply ramps |
 | SPAD excess bias | 1.5 V, any avalanche current from 1 mA peak up |
 
-Every bench here meets that condition: its bias current source is on from the start of the run, so the operating point
-already carries it. When the bias current starts with the supply, the first triggers after power-up can open late,
-keep a long window or be lost until ibias has settled. No bench here measures that settling, so start a trim search
-only once ibias has settled.
+Every bench here that drives ibias meets that condition: its source is on from the start of the run, so the operating
+point already carries it. When the bias current starts with the supply, the first triggers after power-up can open
+late, keep a long window or be lost until ibias has settled. No bench here measures that settling, so start a trim
+search only once ibias has settled.
 
 The trim is done at 27 C. The code holds at the supply and temperature of its search, so run a search again when the
 supply moves. The untrimmed delay moves with the supply far more than the trimmed error may: at code 16, tt, -20 C it
